@@ -1,0 +1,57 @@
+.subckt cedra_bias iamp ifb ish bn bs bnd bp bc lvl vdd vss
+
+* AMPLIFIER REFERENCE
+XMN0 iamp iamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=4 ad=0.725 as=0.725 pd=6.45 ps=6.45 $ four 1 x 8 um units at 5 uA, the unit of every NMOS source
+
+* PMOS MIRROR FOR DIODE FEEDS
+XMN1 pm bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 1.25 uA
+XMP1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ mirror reference, Vsg near 0.75 V
+XMP2 bnd pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ feeds the discriminator reference
+XMP3 bcd pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ feeds the NMOS cascode diode
+
+* DISCRIMINATOR REFERENCE
+XMN2 bnd bnd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1.25 uA at the density of a 3.36 x 1 um diode at 5 uA
+
+* CASCODE BIASES
+XMN3 bcd bcd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 0.04 puts Vgs near Vgs(M3) + 0.3 V, which sets Vds(M4)
+XMN4 bpd bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 1.25 uA
+XMP4 bpd bpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ Vsg near Vsg(M2) + 0.25 V, which sets Vsd(M1)
+
+* INPUT LEVEL REPLICA
+XMP5 lvl lvl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ M1 density at 2.5 uA of sink plus 2 uA of resistor replica
+XMN5 lvl bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+XMN6 lvl bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+
+* FEEDBACK AND SHAPER REFERENCES
+XMP6 ifb ifb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 nA in weak inversion, copied 1:1 into Mr
+XMN7 ish ish vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, copied 1:1 into the resistor replica and the output diode
+
+* BIAS LINE FILTERS
+* Every line that sets a current in the signal path is low-passed near 20 kHz, since the reference diodes' noise is copied with gain.
+XRN1 iamp vdd bn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode, near 0.5 MOhm
+XRN2 bn1 vdd bn2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRN3 bn2 vdd bn3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRN4 bn3 vdd bn vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCN vss bn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4 pF gate capacitor
+XRS1 ish vdd bs1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode, near 0.5 MOhm
+XRS2 bs1 vdd bs2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRS3 bs2 vdd bs3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRS4 bs3 vdd bs vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCS vss bs vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4 pF gate capacitor
+XRP1 bpd vss bp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, near 0.5 MOhm
+XRP2 bp1 vss bp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP3 bp2 vss bp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP4 bp3 vss bp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCP vss bp vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4 pF gate capacitor
+XRC1 bcd vss bc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, near 0.5 MOhm
+XRC2 bc1 vss bc2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRC3 bc2 vss bc3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRC4 bc3 vss bc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCC vss bc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4 pF gate capacitor
+
+* ESTIMATED WIRE LOADS
+Cw1 bn vss 10f
+Cw2 lvl vss 20f
+Cw3 bp vss 10f
+Cw4 bc vss 10f
+.ends

@@ -1,0 +1,45 @@
+.subckt cedra_shnet out x s sh lvl ish vdd vss
+
+* DIFFERENTIATOR CAPACITOR
+XCd1 x out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 1 of Cd = 6 Cf
+XCd2 x out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 2 of Cd = 6 Cf
+XCd3 x out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 3 of Cd = 6 Cf
+XCd4 x out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 4 of Cd = 6 Cf
+XCd5 x out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 5 of Cd = 6 Cf
+XCd6 x out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 6 of Cd = 6 Cf
+
+* RESISTOR REPLICA
+XMrep gate gate lvl lvl sky130_fd_pr__pfet_01v8_lvt w=12 l=8 nf=12 ad=1.885 as=1.885 pd=16.77 ps=16.77 $ saturated at 2 uA, sets the overdrive of every half near 0.24 V
+XNrep gate ish vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies ish
+
+* RD HALVES
+XMrd1 x gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.06 l=8 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ gate referred to the fixed side
+XMrd2 x xgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.06 l=8 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ gate follows X through Cc
+XCc xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ ten times the gate load of Mrd2
+* Back-to-back PMOS pair, near a teraohm, holds the DC level of the coupled gate.
+XMpr1 gate middle middle middle sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor half
+XMpr2 xgate middle middle middle sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor half
+
+* RI HALVES
+XMri1 sh gate s lvl sky130_fd_pr__pfet_01v8_lvt w=1.3 l=8 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ Ri Ci = Rd Cd with the diode's shift counted
+XMri2 sh shgate s lvl sky130_fd_pr__pfet_01v8_lvt w=1.3 l=8 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ gate follows the shaper output
+* Lifting the output-side gate by a fixed fraction of Vov keeps the pair linear and keeps that gate
+* above ground at ss 1.62 V 0 C, where the output rests near 0.75 V.
+XMdio shgate shgate sh sh sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=20 ad=3.045 as=3.045 pd=27.09 ps=27.09 $ 0.15 of the replica's density, so its gate sits 0.6 Vov higher
+XNdio shgate ish vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of ish
+
+* INTEGRATOR CAPACITOR AND NULLING RESISTOR
+XCi1 s null sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1 $ unit 1 of Ci, 4 x 136 fF centres the gain near 2.98 mV/fC
+XCi2 s null sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1 $ unit 2 of Ci, 4 x 136 fF centres the gain near 2.98 mV/fC
+XCi3 s null sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1 $ unit 3 of Ci, 4 x 136 fF centres the gain near 2.98 mV/fC
+XCi4 s null sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1 $ unit 4 of Ci, 4 x 136 fF centres the gain near 2.98 mV/fC
+XRn null sh vss sky130_fd_pr__res_high_po w=0.35 l=3.5 $ near 2 / gm of M1, moves the zero of Ci into the left half plane
+
+* OUTPUT LOAD
+XCl sh vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF sets the shaper crossover near 10 MHz, for noise and phase margin
+
+* ESTIMATED WIRE LOADS
+Cw1 x vss 10f
+Cw2 s vss 10f
+Cw3 gate vss 5f
+.ends

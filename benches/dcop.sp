@@ -50,6 +50,15 @@ echo "bias_level_sink_margin_v = $&margin"
 let margin = abs(@m.xchannel.xbias.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchannel.xbias.xmn4.msky130_fd_pr__nfet_01v8[vdsat])
 echo "bias_cascode_sink_margin_v = $&margin"
 
+* SHAPER TIME CONSTANTS FROM THE SMALL-SIGNAL CONDUCTANCE OF EACH PAIR
+* The follower half adds its gm, since its gate moves with the moving terminal.
+let rd = 1 / (@m.xchannel.xshaper.xnet.xmrd1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xchannel.xshaper.xnet.xmrd2.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xchannel.xshaper.xnet.xmrd2.msky130_fd_pr__pfet_01v8_lvt[gm])
+let ri = 1 / (@m.xchannel.xshaper.xnet.xmri1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xchannel.xshaper.xnet.xmri2.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xchannel.xshaper.xnet.xmri2.msky130_fd_pr__pfet_01v8_lvt[gm])
+let rd_kohm = rd / 1000
+let ri_kohm = ri / 1000
+echo "rd_kohm = $&rd_kohm"
+echo "ri_kohm = $&ri_kohm"
+
 * HEADROOM OF THE OUTPUT SWINGS
 let down = v(xchannel.out) - 0.4 - abs(@m.xchannel.xcsa.xamp.xm4.msky130_fd_pr__nfet_01v8[vdsat]) - abs(@m.xchannel.xcsa.xamp.xm3.msky130_fd_pr__nfet_01v8[vdsat])
 echo "csa_down_room_v = $&down"

@@ -18,7 +18,7 @@ save v(hit) v(xchannel.sh) v(vdd)
 op
 let baseline = v(xchannel.sh)
 let threshold = baseline + 3m
-alter vthreshold dc = $&threshold
+alter vth dc = $&threshold
 echo "baseline_v = $&baseline"
 
 * DECISIONS

@@ -17,7 +17,7 @@ Cstrip strip 0 2p
 Rstrip strip in 50
 
 * Threshold through 10 kOhm with 1 pF at the pin.
-Vthreshold threshold 0 1
+Vth threshold 0 1
 Rthreshold threshold vth 10k
 Cthreshold vth 0 1p
 

@@ -13,26 +13,32 @@ XMrep gate gate lvl lvl sky130_fd_pr__pfet_01v8_lvt w=12 l=8 nf=12 ad=1.885 as=1
 XNrep gate ish vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies ish
 
 * RD HALVES
-XMrd1 x gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.06 l=8 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ gate referred to the fixed side
-XMrd2 x xgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.06 l=8 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ gate follows X through Cc
-XCc xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ ten times the gate load of Mrd2
+XMrd1 x gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.37 l=8 ad=0.6873 as=0.6873 pd=5.32 ps=5.32 $ gate referred to the fixed side
+XMrd2 x xgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.37 l=8 ad=0.6873 as=0.6873 pd=5.32 ps=5.32 $ gate follows X through Cc
+XCc1 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 1 of Cc, 1.24 pF, nine times the gate load of Mrd2
+XCc2 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 2 of Cc, 1.24 pF, nine times the gate load of Mrd2
+XCc3 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 3 of Cc, 1.24 pF, nine times the gate load of Mrd2
+XCc4 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 4 of Cc, 1.24 pF, nine times the gate load of Mrd2
+XCc5 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 5 of Cc, 1.24 pF, nine times the gate load of Mrd2
+XCc6 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 6 of Cc, 1.24 pF, nine times the gate load of Mrd2
 * Back-to-back PMOS pair, near a teraohm, holds the DC level of the coupled gate.
+* It settles over about a second after power-up, so Rd runs high until then.
 XMpr1 gate middle middle middle sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor half
 XMpr2 xgate middle middle middle sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor half
 
 * RI HALVES
-XMri1 sh gate s lvl sky130_fd_pr__pfet_01v8_lvt w=1.3 l=8 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ Ri Ci = Rd Cd with the diode's shift counted
-XMri2 sh shgate s lvl sky130_fd_pr__pfet_01v8_lvt w=1.3 l=8 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ gate follows the shaper output
+XMri1 sh gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ri Ci = Rd Cd with the diode's shift counted
+XMri2 sh shgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate follows the shaper output
 * Lifting the output-side gate by a fixed fraction of Vov keeps the pair linear and keeps that gate
 * above ground at ss 1.62 V 0 C, where the output rests near 0.75 V.
-XMdio shgate shgate sh sh sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=20 ad=3.045 as=3.045 pd=27.09 ps=27.09 $ 0.15 of the replica's density, so its gate sits 0.6 Vov higher
-XNdio shgate ish vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of ish
+XMdio shgate shgate sh sh sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ short, so the follower tracks within 15 ns; 0.2 of the replica's W/L density
+XNdio shgate ish vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of ish
 
 * INTEGRATOR CAPACITOR AND NULLING RESISTOR
-XCi1 s null sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1 $ unit 1 of Ci, 4 x 136 fF centres the gain near 2.98 mV/fC
-XCi2 s null sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1 $ unit 2 of Ci, 4 x 136 fF centres the gain near 2.98 mV/fC
-XCi3 s null sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1 $ unit 3 of Ci, 4 x 136 fF centres the gain near 2.98 mV/fC
-XCi4 s null sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1 $ unit 4 of Ci, 4 x 136 fF centres the gain near 2.98 mV/fC
+XCi1 s null sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ unit 1 of Ci, 4 x 150 fF centres the gain near 2.98 mV/fC
+XCi2 s null sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ unit 2 of Ci, 4 x 150 fF centres the gain near 2.98 mV/fC
+XCi3 s null sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ unit 3 of Ci, 4 x 150 fF centres the gain near 2.98 mV/fC
+XCi4 s null sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ unit 4 of Ci, 4 x 150 fF centres the gain near 2.98 mV/fC
 XRn null sh vss sky130_fd_pr__res_high_po w=0.35 l=3.5 $ near 2 / gm of M1, moves the zero of Ci into the left half plane
 
 * OUTPUT LOAD

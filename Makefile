@@ -1,0 +1,28 @@
+CONFIG = signoff/cedra.toml
+PYTHON ?= python3
+
+.PHONY: setup channel test signoff dcop clean
+
+# SETUP
+setup:
+	bash scripts/setup.sh
+
+# MAIN JOB
+channel: setup
+	signoff sim $(CONFIG) function pulse linearity noise loop power dac --corner tt --samples 0 --out build/channel
+	$(PYTHON) scripts/plot_pulses.py build/channel/spec/linearity/tt doc/pulse.png
+
+# TESTS
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+signoff: setup
+	signoff run $(CONFIG)
+
+# OPERATING POINT
+dcop: setup
+	$(PYTHON) scripts/dcop_table.py doc/operating_point.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from cedra import measure
+from cedra.waveform import read_table
+
+
+def main():
+    folder = Path(sys.argv[1])
+    target = Path(sys.argv[2])
+    records = sorted(folder.glob("linearity_*.txt"))
+    if not records:
+        sys.exit(f"plot_pulses: no linearity records in {folder}")
+
+    # PULSES
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for path in records:
+        table = read_table(path, "time", 3)
+        time, shaper, current = table.columns
+        start = measure.pulse_start(time, current)
+        charge = measure.charge_fc(time, current)
+        baseline = shaper[time < start].mean()
+        axes.plot((time - start) * 1e9, (shaper - baseline) * 1e3, label=f"{charge:.1f} fC")
+
+    axes.set_xlabel("time after the charge (ns)")
+    axes.set_ylabel("shaper output above baseline (mV)")
+    axes.set_title("CEDRA shaper pulses, schematic at tt")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(target)
+    print(f"wrote {target}")
+
+
+if __name__ == "__main__":
+    main()

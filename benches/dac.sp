@@ -5,8 +5,8 @@ Vdd vdd 0 {vdd}
 Xchannel in hit vth trim0 trim1 trim2 trim3 trim4 trim5 iamp ifb ish idac vdd 0 cedra_channel
 
 .control
-save v(xchannel.sh) v(vdd)
-let supply = v(vdd)
+save v(xchannel.sh)
+let supply = @vdd[dc]
 let code = 0
 echo "# code baseline_v" > dac.txt
 while code < 64

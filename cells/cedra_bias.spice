@@ -13,9 +13,11 @@ XMP3 bcd pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.87
 XMN2 bnd bnd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1.25 uA at the density of a 3.36 x 1 um diode at 5 uA
 
 * CASCODE BIASES
+* The PMOS cascode gate sits a resistor drop below a copy of V1, so M1 keeps the same Vsd at every corner.
 XMN3 bcd bcd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 0.04 puts Vgs near Vgs(M3) + 0.3 V, which sets Vds(M4)
 XMN4 bpd bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 1.25 uA
-XMP4 bpd bpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ Vsg near Vsg(M2) + 0.25 V, which sets Vsd(M1)
+XMP4 level level vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ M1 density at 1.25 uA, so its drain sits at V1
+XRP0 level bpd vss sky130_fd_pr__res_high_po w=0.35 l=260 $ 0.3 V at 1.25 uA, which becomes Vsd(M1) at every corner
 
 * INPUT LEVEL REPLICA
 XMP5 lvl lvl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ M1 density at 2.5 uA of sink plus 2 uA of resistor replica
@@ -24,7 +26,7 @@ XMN6 lvl bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * FEEDBACK AND SHAPER REFERENCES
 XMP6 ifb ifb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 nA in weak inversion, copied 1:1 into Mr
-XMN7 ish ish vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, copied 1:1 into the resistor replica and the output diode
+XMN7 ish ish vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=1.305 as=1.305 pd=11.61 ps=11.61 $ 2 uA, copied into the resistor replica and the output diode; large for low flicker noise
 
 * BIAS LINE FILTERS
 * Every line that sets a current in the signal path is low-passed near 20 kHz, since the reference diodes' noise is copied with gain.
@@ -37,7 +39,7 @@ XRS1 ish vdd bs1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd
 XRS2 bs1 vdd bs2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRS3 bs2 vdd bs3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRS4 bs3 vdd bs vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCS vss bs vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4 pF gate capacitor
+XCS vss bs vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.9 pF gate capacitor, since this line sets the output-side gate of Ri
 XRP1 bpd vss bp1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt, since a standard PMOS with 1 V of drive is barely on and the line would take milliseconds to charge
 XRP2 bp1 vss bp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRP3 bp2 vss bp3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

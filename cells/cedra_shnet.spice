@@ -9,8 +9,16 @@ XCd5 x out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 5 of Cd = 6 Cf
 XCd6 x out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 6 of Cd = 6 Cf
 
 * RESISTOR REPLICA
-XMrep gate gate lvl lvl sky130_fd_pr__pfet_01v8_lvt w=12 l=8 nf=12 ad=1.885 as=1.885 pd=16.77 ps=16.77 $ saturated at 2 uA, sets the overdrive of every half near 0.24 V
-XNrep gate ish vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies ish
+XMrep replica replica lvl lvl sky130_fd_pr__pfet_01v8_lvt w=12 l=8 nf=12 ad=1.885 as=1.885 pd=16.77 ps=16.77 $ saturated at 2 uA, sets the overdrive of every half near 0.24 V
+XNrep replica ish vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=1.305 as=1.305 pd=11.61 ps=11.61 $ copies ish, large because its flicker noise moves Ri
+
+* GATE LINE FILTER
+* The line carries no DC current, so a 2 MOhm MOS resistor and 3.4 pF keep the replica's noise out of Ri.
+XRg1 replica vdd gate1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode
+XRg2 gate1 vdd gate2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRg3 gate2 vdd gate3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRg4 gate3 vdd gate vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCg vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor
 
 * RD HALVES
 XMrd1 x gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.37 l=8 ad=0.6873 as=0.6873 pd=5.32 ps=5.32 $ gate referred to the fixed side
@@ -32,7 +40,7 @@ XMri2 sh shgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.5
 * Lifting the output-side gate by a fixed fraction of Vov keeps the pair linear and keeps that gate
 * above ground at ss 1.62 V 0 C, where the output rests near 0.75 V.
 XMdio shgate shgate sh sh sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ short, so the follower tracks within 15 ns; 0.2 of the replica's W/L density
-XNdio shgate ish vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of ish
+XNdio shgate ish vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=4 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ half of ish, large for low flicker noise
 
 * INTEGRATOR CAPACITOR AND NULLING RESISTOR
 XCi1 s null sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ unit 1 of Ci, 4 x 150 fF centres the gain near 2.98 mV/fC

@@ -16,11 +16,11 @@ XMN2 bnd bnd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2
 * The PMOS cascode gate sits a resistor drop below a copy of V1, so M1 keeps the same Vsd at every corner.
 XMN3 bcd bcd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 0.04 puts Vgs near Vgs(M3) + 0.3 V, which sets Vds(M4)
 XMN4 bpd bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 1.25 uA
-XMP4 level level vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ M1 density at 1.25 uA, so its drain sits at V1
-XRP0 level bpd vss sky130_fd_pr__res_high_po w=0.35 l=260 $ 0.3 V at 1.25 uA, which becomes Vsd(M1) at every corner
+XMP4 level level vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ M1 density at 1.25 uA, so its drain sits at V1
+XRP0 level bpd vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 0.23 V at 1.25 uA, which becomes Vsd(M1) at every corner
 
 * INPUT LEVEL REPLICA
-XMP5 lvl lvl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.5 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ M1 density at 2.5 uA of sink plus 2 uA of resistor replica
+XMP5 lvl lvl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ M1 density at 2.5 uA of sink plus 2 uA of resistor replica
 XMN5 lvl bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
 XMN6 lvl bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
 

@@ -1,10 +1,10 @@
 .subckt cedra_bias iamp ifb ish bn bs bnd bp bc lvl vdd vss
 
 * AMPLIFIER REFERENCE
-XMN0 iamp iamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=4 ad=0.725 as=0.725 pd=6.45 ps=6.45 $ four 1 x 8 um units at 5 uA, the unit of every NMOS source
+XMN0 iamp iamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=4 ad=0.725 as=0.725 pd=6.45 ps=6.45 $ four 1 x 12 um units at 5 uA, the unit of every NMOS source
 
 * PMOS MIRROR FOR DIODE FEEDS
-XMN1 pm bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 1.25 uA
+XMN1 pm bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 1.25 uA
 XMP1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ mirror reference, Vsg near 0.75 V
 XMP2 bnd pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ feeds the discriminator reference
 XMP3 bcd pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ feeds the NMOS cascode diode
@@ -14,15 +14,15 @@ XMN2 bnd bnd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2
 
 * CASCODE BIASES
 * The PMOS cascode gate sits a resistor drop below a copy of V1, so M1 keeps the same Vsd at every corner.
-XMN3 bcd bcd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 0.04 puts Vgs near Vgs(M3) + 0.3 V, which sets Vds(M4)
-XMN4 bpd bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 1.25 uA
+XMN3 bcd bcd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 0.04 puts Vgs near Vgs(M3) + 0.3 V, which sets Vds(M4)
+XMN4 bpd bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 1.25 uA
 XMP4 level level vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ M1 density at 1.25 uA, so its drain sits at V1
 XRP0 level bpd vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 0.23 V at 1.25 uA, which becomes Vsd(M1) at every corner
 
 * INPUT LEVEL REPLICA
 XMP5 lvl lvl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ M1 density at 2.5 uA of sink plus 2 uA of resistor replica
-XMN5 lvl bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
-XMN6 lvl bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+XMN5 lvl bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+XMN6 lvl bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
 
 * FEEDBACK AND SHAPER REFERENCES
 XMP6 ifb ifb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 nA in weak inversion, copied 1:1 into Mr
@@ -39,12 +39,13 @@ XRS1 ish vdd bs1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd
 XRS2 bs1 vdd bs2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRS3 bs2 vdd bs3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRS4 bs3 vdd bs vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCS vss bs vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.9 pF gate capacitor, since this line sets the output-side gate of Ri
+XCS1 vss bs vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 13.8 pF in two, since this line sets the output-side gate of Ri
+XCS2 vss bs vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRP1 bpd vss bp1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt, since a standard PMOS with 1 V of drive is barely on and the line would take milliseconds to charge
 XRP2 bp1 vss bp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRP3 bp2 vss bp3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRP4 bp3 vss bp vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCP vss bp vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4 pF gate capacitor
+XCP vss bp vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.9 pF gate capacitor
 XRC1 bcd vss bc1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt, since a standard PMOS with 1 V of drive is barely on and the line would take milliseconds to charge
 XRC2 bc1 vss bc2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRC3 bc2 vss bc3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

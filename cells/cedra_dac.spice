@@ -108,7 +108,7 @@ Xreference26_3 reference26_2 idac reference26_3 vss sky130_fd_pr__nfet_01v8 w=1 
 Xreference26_4 reference26_3 idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FIXED SOURCE
-* Seven units feed a two-high PMOS diode and fourteen single devices copy it at 26 times its current,
+* Seven units feed a four-high PMOS diode and fourteen single devices copy it at 26 times its current,
 * which gives 0.72 uA, the 0.6 uA pre-shift plus half scale.
 Xbias1_1 reference idac bias1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same unit as the sinks, so the source tracks the LSB
 Xbias1_2 bias1_1 idac bias1_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -138,8 +138,10 @@ Xbias7_1 reference idac bias7_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=
 Xbias7_2 bias7_1 idac bias7_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbias7_3 bias7_2 idac bias7_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbias7_4 bias7_3 idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdiode_1 diode reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; two in series make one 0.5/40 device
-Xdiode_2 reference reference diode vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xdiode_1 diode1 reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four in series make one 1/80 device, large for low flicker noise
+Xdiode_2 diode2 reference diode1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdiode_3 diode3 reference diode2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdiode_4 reference reference diode3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The source gate line is low-passed, so the reference's noise is not copied fourteen times into S.
 XRgate1 reference vss gate1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRgate2 gate1 vss gate2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

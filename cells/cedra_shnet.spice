@@ -40,7 +40,7 @@ XMri2 sh shgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.5
 * Lifting the output-side gate by a fixed fraction of Vov keeps the pair linear and keeps that gate
 * above ground at ss 1.62 V 0 C, where the output rests near 0.75 V.
 XMdio shgate shgate sh sh sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ short, so the follower tracks within 15 ns; 0.2 of the replica's W/L density
-XNdio shgate ish vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=4 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ half of ish, large for low flicker noise
+XNdio shgate ish vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45 $ half of ish, large for low flicker noise
 
 * INTEGRATOR CAPACITOR AND NULLING RESISTOR
 XCi1 s null sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ unit 1 of Ci, 4 x 150 fF centres the gain near 2.98 mV/fC
@@ -50,7 +50,7 @@ XCi4 s null sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ unit 4 of Ci, 4 x 150 fF ce
 XRn null sh vss sky130_fd_pr__res_high_po w=0.35 l=3.5 $ near 2 / gm of M1, moves the zero of Ci into the left half plane
 
 * OUTPUT LOAD
-XCl sh vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF sets the shaper crossover near 10 MHz, for noise and phase margin
+XCl sh vss sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pF sets the shaper crossover near 5 MHz, for noise and phase margin
 
 * ESTIMATED WIRE LOADS
 Cw1 x vss 10f

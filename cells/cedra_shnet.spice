@@ -35,18 +35,18 @@ XMpr1 gate middle middle middle sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=
 XMpr2 xgate middle middle middle sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor half
 
 * RI HALVES
-XMri1 sh gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ri Ci = Rd Cd with the diode's shift counted
-XMri2 sh shgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate follows the shaper output
+XMri1 sh gate s lvl sky130_fd_pr__pfet_01v8_lvt w=1.62 l=8 ad=0.4698 as=0.4698 pd=3.82 ps=3.82 $ Ri Ci = Rd Cd with the diode's shift counted
+XMri2 sh shgate s lvl sky130_fd_pr__pfet_01v8_lvt w=1.62 l=8 ad=0.4698 as=0.4698 pd=3.82 ps=3.82 $ gate follows the shaper output
 * Lifting the output-side gate by a fixed fraction of Vov keeps the pair linear and keeps that gate
 * above ground at ss 1.62 V 0 C, where the output rests near 0.75 V.
-XMdio shgate shgate sh sh sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87 $ short, so the follower tracks within 15 ns; 0.2 of the replica's W/L density
+XMdio shgate shgate sh sh sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, so the follower tracks within 15 ns; 0.4 of the replica W/L density lifts its gate by 0.35 Vov
 XNdio shgate ish vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45 $ half of ish, large for low flicker noise
 
 * INTEGRATOR CAPACITOR AND NULLING RESISTOR
-XCi1 s null sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ unit 1 of Ci, 4 x 150 fF centres the gain near 2.98 mV/fC
-XCi2 s null sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ unit 2 of Ci, 4 x 150 fF centres the gain near 2.98 mV/fC
-XCi3 s null sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ unit 3 of Ci, 4 x 150 fF centres the gain near 2.98 mV/fC
-XCi4 s null sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ unit 4 of Ci, 4 x 150 fF centres the gain near 2.98 mV/fC
+XCi1 s null sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3 $ unit 1 of Ci, 4 x 143 fF centres the gain near 2.98 mV/fC
+XCi2 s null sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3 $ unit 2 of Ci, 4 x 143 fF centres the gain near 2.98 mV/fC
+XCi3 s null sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3 $ unit 3 of Ci, 4 x 143 fF centres the gain near 2.98 mV/fC
+XCi4 s null sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3 $ unit 4 of Ci, 4 x 143 fF centres the gain near 2.98 mV/fC
 XRn null sh vss sky130_fd_pr__res_high_po w=0.35 l=3.5 $ near 2 / gm of M1, moves the zero of Ci into the left half plane
 
 * OUTPUT LOAD

@@ -5,7 +5,7 @@ XCf in out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ one 10 x 10 um unit, 206 fF
 
 * GATE LINE
 XMp line ifb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies ifb 1:1 into Mr
-XMr line line out out sky130_fd_pr__nfet_01v8_lvt w=8.4 l=2 nf=10 ad=1.3398 as=1.3398 pd=12.87 ps=12.87 $ W/L 20 times Mf, so Mf carries ifb / 20 and Rf = Ut / 0.5 nA near 50 MOhm
+XMr line line out out sky130_fd_pr__nfet_01v8_lvt w=3.36 l=2 nf=4 ad=0.609 as=0.609 pd=5.65 ps=5.65 $ 8 Mf units, so Mf carries ifb / 8 and Rf = Ut / 1.25 nA near 21 MOhm
 
 * BOUNDED FEEDBACK AND ITS COPIES
 * The p-well of Mr, Mf and Mz is tied to the CSA output, so the gate line and the well follow it.

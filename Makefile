@@ -1,7 +1,7 @@
 CONFIG = signoff/cedra.toml
 PYTHON ?= python3
 
-.PHONY: setup channel test signoff dcop clean
+.PHONY: setup channel test signoff dcop linearity-codes clean
 
 # SETUP
 setup:
@@ -23,6 +23,10 @@ signoff: setup
 # OPERATING POINT
 dcop: setup
 	$(PYTHON) scripts/dcop_table.py doc/operating_point.md
+
+# LINEARITY AT THE TRIM ENDS
+linearity-codes: setup
+	$(PYTHON) scripts/linearity_codes.py doc/linearity_codes.md
 
 clean:
 	rm -rf build

@@ -108,8 +108,8 @@ Xreference26_3 reference26_2 idac reference26_3 vss sky130_fd_pr__nfet_01v8 w=1 
 Xreference26_4 reference26_3 idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FIXED SOURCE
-* Seven units feed a four-high PMOS diode and fourteen single devices copy it at 26 times its current,
-* which gives 0.72 uA, the 0.6 uA pre-shift plus half scale.
+* Seven units feed a four-high PMOS diode, and eleven single devices copy it at twice its current each,
+* which gives 0.59 uA, a pre-shift of 0.47 uA plus half scale.
 Xbias1_1 reference idac bias1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same unit as the sinks, so the source tracks the LSB
 Xbias1_2 bias1_1 idac bias1_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbias1_3 bias1_2 idac bias1_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -142,13 +142,13 @@ Xdiode_1 diode1 reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 a
 Xdiode_2 diode2 reference diode1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdiode_3 diode3 reference diode2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdiode_4 reference reference diode3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The source gate line is low-passed, so the reference's noise is not copied fourteen times into S.
+* The source gate line is low-passed, so the reference's noise is not copied eleven times into S.
 XRgate1 reference vdd gate1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRgate2 gate1 vdd gate2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRgate3 gate2 vdd gate3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRgate4 gate3 vdd gate vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCgate vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xsource1 s gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, Vov near 0.25 V, since a weakly inverted source adds its full shot noise at S
+Xsource1 s gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; strong inversion, Vov near 0.25 V, since a weakly inverted source adds its full shot noise at S; lvt keeps the diode within reach of its sinks at ss
 Xsource2 s gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xsource3 s gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xsource4 s gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

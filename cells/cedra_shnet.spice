@@ -39,7 +39,7 @@ XMri1 sh gate s lvl sky130_fd_pr__pfet_01v8_lvt w=1.62 l=8 ad=0.4698 as=0.4698 p
 XMri2 sh shgate s lvl sky130_fd_pr__pfet_01v8_lvt w=1.62 l=8 ad=0.4698 as=0.4698 pd=3.82 ps=3.82 $ gate follows the shaper output
 * Lifting the output-side gate by a fixed fraction of Vov keeps the pair linear and keeps that gate
 * above ground at ss 1.62 V 0 C, where the output rests near 0.75 V.
-XMdio shgate shgate sh sh sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, so the follower tracks within 15 ns; 0.4 of the replica W/L density lifts its gate by 0.35 Vov
+XMdio shgate shgate sh sh sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, so the follower tracks within 15 ns; 0.3 of the replica current per W/L lifts its gate by 0.45 Vov
 XNdio shgate ish vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45 $ half of ish, large for low flicker noise
 
 * INTEGRATOR CAPACITOR AND NULLING RESISTOR

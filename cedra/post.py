@@ -1,0 +1,121 @@
+import math
+import os
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+from cedra import measure
+from cedra.measure import MeasurementError
+from cedra.waveform import DataError, read_codes, read_table
+
+
+def pulse_figures(folder):
+    path = folder / "pulse.txt"
+    time, shaper, current = _transient(path)
+    with _about(path):
+        figures = measure.pulse(time, shaper, current)
+    return [
+        ("peaking_ns", figures.peaking_ns),
+        ("return_pct", figures.return_pct),
+        ("peak_mv", figures.peak_mv),
+    ]
+
+
+def linearity_figures(folder):
+    paths = sorted(folder.glob("linearity_*.txt"))
+    if len(paths) < 3:
+        raise DataError(f"{folder}: {len(paths)} linearity_*.txt records, at least 3 needed")
+
+    # ONE POINT A RECORD
+    points = []
+    for path in paths:
+        time, shaper, current = _transient(path)
+        with _about(path):
+            charge = measure.charge_fc(time, current)
+            peak = measure.pulse(time, shaper, current, with_return=False).peak_mv
+        points.append((charge, peak))
+    points.sort()
+
+    # FIT
+    charges = [charge for charge, _ in points]
+    peaks = [peak for _, peak in points]
+    with _about(folder):
+        fit = measure.linearity(charges, peaks)
+    figures = [("gain_mv_fc", fit.gain_mv_fc), ("inl_pct", fit.inl_pct)]
+    names = [f"peak_mv_{round(charge):02d}" for charge in charges]
+    if len(set(names)) == len(names):
+        figures += list(zip(names, peaks))
+    return figures
+
+
+def noise_figures(folder):
+    spectrum = read_table(folder / "noise_spectrum.txt", "frequency", 2)
+    path = folder / "noise_pulse.txt"
+    time, shaper, current = _transient(path)
+    with _about(f"{spectrum.path} and {path}"):
+        enc = measure.enc_electrons(spectrum.column(0), spectrum.column(1), time, shaper, current)
+    return [("enc_e", enc)]
+
+
+def dac_figures(folder):
+    path = folder / "dac.txt"
+    codes, baselines = read_codes(path)
+    with _about(path):
+        figures = measure.dac(codes, baselines)
+    return [
+        ("span_down_mv", figures.span_down_mv),
+        ("span_up_mv", figures.span_up_mv),
+        ("step_min_lsb", figures.step_min_lsb),
+    ]
+
+
+BENCHES = {
+    "pulse": pulse_figures,
+    "linearity": linearity_figures,
+    "noise": noise_figures,
+    "dac": dac_figures,
+}
+
+
+@contextmanager
+def _about(source):
+    try:
+        yield
+    except MeasurementError as error:
+        raise MeasurementError(f"{source}: {error}") from None
+
+
+def _transient(path):
+    table = read_table(path, "time", 3)
+    return table.column(0), table.column(1), table.column(2)
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m cedra.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"cedra.post {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    try:
+        figures = BENCHES[bench](Path(folder))
+    except (DataError, MeasurementError) as error:
+        print(f"cedra.post {bench}: {error}", file=sys.stderr)
+        return 1
+
+    # Nothing is printed unless every figure is a number
+    for name, value in figures:
+        if value is None or not math.isfinite(value):
+            print(f"cedra.post {bench}: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,45 @@
+# Design notes
+
+Each entry is a failure met while building the first cut, with its cause and the fix that stands in the cells now. Figures come from `signoff sim` runs of the schematic at the corner named.
+
+## Amplifier and bias
+
+- **M4 in triode at typical.** The NMOS cascode diode had the same density as the source units, so bc equalled bn and M4 sat at Vds = 66 mV. We gave the cascode diode a W/L of 0.42/18, which puts bc near Vgs(M3) plus 0.3 V.
+- **CSA input device out of saturation at ss 1.62 V 0 C.** The PMOS cascode gate came from a plain diode, so Vsd(M1) shrank at the slow corner and the CSA lost loop gain. The gain fell to 2.30 mV/fC and the peaking time rose to 375 ns. The cascode gate now sits a poly resistor drop below a copy of V1, so Vsd(M1) is near 0.23 V at every corner. The ss gain returned to 2.72 mV/fC.
+- **CSA cascode out of saturation at ff 1.98 V 70 C.** With M1 at 40/0.5 um its Vsg was 0.37 V at ff, which left no room for M1 and M2 between V1 and VDD. The CSA loop gain fell to 21, and the small pulses lost gain, so the ENC rose to 776 e and the INL to 1.9 %. M1 is now 80/1 um (Vsg 0.58 V at tt, 0.43 V at ff, the same gm) and M2 is 80/0.5 um.
+- **Start-up at ss took 1.5 ms.** During the supply ramp the CSA input followed its output upward through the feedback device, which conducts freely in that direction, and then had to come down through the bounded current (0.5 nA into 2.5 pF). The bp and DAC gate-line filters also used PMOS resistors that turn off at ss, where those lines sit at 0.45 V and 0.74 V. We raised the feedback bound to 1.25 nA (Mr is now 8 Mf units, Rf near 21 MOhm) and moved those filters to lvt NMOS resistors with their gates at VDD. Start-up now settles in 0.89 ms at ss.
+- **Bias lines that never charged.** A standard PMOS resistor with its gate at ground and 1 V on its source is barely on, so the bp line took milliseconds to charge after power-up while the operating point looked correct. Filter resistors are lvt devices chosen per line so that each keeps at least 0.6 V of drive at every corner.
+
+## Shaper network
+
+- **Output-side gate of Ri below ground at ss.** A replica diode on the shaper output at the replica's density puts the gate of Ri's moving half at the output minus Vsg of the replica. At ss 1.62 V 0 C that is about 0 V, the diode's sink leaves saturation and the operating point did not converge. We run the diode at 0.3 of the replica's current per W/L, which lifts that gate by about 0.45 Vov while the pair stays linear, and lowered the pre-shift to 0.13 to 0.18 V. The gate now rests at 0.09 V at ss, with the sink just saturated.
+- **Coupled gate of Ri at the replica level.** A first repair held the moving half's gate at the replica level through a coupling capacitor. The pair then has no linear DC path for the pre-shift current and saturated, and the output fell to 0.09 V at every corner. We returned to the diode follower above.
+- **Slow output-side follower.** A 20/8 um diode at 0.5 uA had a 130 ns time constant, so Ri's moving half lagged the pulse and the peaking time rose to 340 ns. The diode is now 5/2 um at 1 uA.
+- **Weak coupling to Rd's moving half.** A 206 fF coupling capacitor against 140 fF of gate load passed only 60 % of X's swing. Cc is now 1.24 pF.
+- **Bleeder on Rd's coupled gate.** We tried a bounded bleeder built like Mf to bring the coupled gate to its level within 0.3 ms of power-up. Its bound holds only when the coupled gate rises, so it discharged the gate during every pulse and the INL at typical rose to 2.1 %. The teraohm pseudo-resistor stays, and the coupled gate settles over about a second after power-up. The benches start from the operating point, so none of them sees this. It stays open in signoff/pending.
+- **Noise far above the plan.** The first channel gave 1010 e at typical. The reference diodes' noise was copied with gain into the amplifiers' sources, the DAC's fixed source ran in weak inversion with full shot noise, and the flicker noise of the 2 uA sinks moved Ri, which carries the pre-shift current. We low-passed every bias line near 20 kHz, moved the fixed source to strong-inversion lvt devices with a filtered gate line, enlarged the sinks to 16/8 um, raised the shaper load to 6 pF and lowered the pre-shift. The ENC is now 496 e at typical and 554 e at ff.
+
+## Kit and simulator
+
+- **No model for a 0.42 um finger.** An nfet_01v8_lvt of W = 8.4 um with nf = 20 gave "could not find a valid modelname", since each finger sits on the bin edge. Mr uses 0.84 um fingers.
+- **NaN operating point at ss.** An nfet_01v8 of 0.42/20 um gives NaN near Vds = 0 at ss 0 C. Long resistors use W = 0.5 um.
+- **Corner shift scales with width.** The kit scales its corner threshold shift by each device's width, so ratioed devices of unequal width drift apart over corners. The discriminator's offset moved by 1 mV until every ratioed device there became a repeated unit.
+- **Bench faults.** The strip source's AC value swamped both Tian runs until the loop bench silenced it, and a vector defined before the first analysis in the DAC bench was not visible inside the loop.
+
+## Discriminator
+
+- **Delay of 300 ns at 2 fC.** With a plain mirror load the first stage's time constant was near 375 ns. One output unit of the mirror is now diode-connected, which sets the first-stage gain near 12 and the delay near 95 ns.
+- **Metastable operating point under mismatch.** When the idle input fell inside a sample's hysteresis band, the solver could land on the unstable point. The block bench now starts 10 mV below the baseline.
+
+## Trim DAC
+
+- **PMOS-only steering failed at ss.** With S below 1.1 V the switch's body effect raised its threshold above V(S), and full scale fell from 245 nA to 6 nA. Each bit now uses a transmission gate to S and an NMOS dump switch.
+- **Short 31 to 32 step.** With NMOS-only steering the bit-5 switch dropped 90 mV more than the others, a 4 % short step. The transmission gate fixed it.
+- **Inverter leakage at ff 70 C.** Drivers of L = 0.15 um leaked 0.12 uA. They are now L = 0.5 um.
+- **Pre-shift lost at ss.** Strong-inversion standard PMOS sources needed Vsg near 1.2 V at ss, which pushed the reference sinks into triode, and the pre-shift vanished. The fixed sources are lvt devices.
+
+## Trim procedure
+
+- **Samples that fire with no charge.** Seven of twenty samples fire at rest at mid code, so a charge search over 0 to 16 fC had no edge. The search spans -16 to 16 fC, and with a negative charge a sample counts as firing only while its hit stays high through the dip.
+- **Code on the trip point.** Taking the lowest code that fires at 1 fC could place the baseline on the discriminator's trip point, where the channel fires at rest. The search keeps the highest code that stays quiet at 1 fC.
+- **Mismatch draw changed by the simulator mode.** The kit draws different mismatch under ngbehavior=hsa, so the trim session sets the same options as signoff's own decks.

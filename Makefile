@@ -1,5 +1,6 @@
 CONFIG = signoff/cedra.toml
 PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
 
 .PHONY: setup channel test signoff dcop linearity-codes clean
 

@@ -18,14 +18,15 @@ def main():
         sys.exit(f"plot_pulses: no linearity records in {folder}")
 
     # PULSES
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    pulses = []
     for path in records:
-        table = read_table(path, "time", 3)
-        time, shaper, current = table.columns
+        time, shaper, current = read_table(path, "time", 3).columns
         start = measure.pulse_start(time, current)
-        charge = measure.charge_fc(time, current)
-        baseline = shaper[time < start].mean()
-        axes.plot((time - start) * 1e9, (shaper - baseline) * 1e3, label=f"{charge:.1f} fC")
+        pulses.append((measure.charge_fc(time, current), time - start, shaper - shaper[time < start].mean()))
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for charge, time, shaper in sorted(pulses, key=lambda pulse: pulse[0]):
+        axes.plot(time * 1e9, shaper * 1e3, label=f"{charge:.1f} fC")
 
     axes.set_xlabel("time after the charge (ns)")
     axes.set_ylabel("shaper output above baseline (mV)")

@@ -25,8 +25,8 @@ From the signoff run of the schematic (`signoff run signoff/cedra.toml`, run on 
 | Hit errors at 0, 0.5, 2, 10, 80 fC | 0 | 0 | 0 | 0 |
 | Start-up settling (us) | at most 1000 | 887 | 320 | 629 |
 | Gain (mV/fC) | 2.55 to 3.45 | 2.72 | 3.00 | 3.24 |
-| INL (% of full scale) | at most 2 | 1.02 | 0.58 | 0.35 |
-| ENC with 2 pF (e) | at most 600 | 475 | 496 | 554 |
+| INL (% of full scale) | at most 2 | 1.02 | 0.54 | 0.35 |
+| ENC with 2 pF (e) | at most 600 | 475 | 497 | 554 |
 | Peaking time (ns) | 150 to 350 | 277 | 263 | 263 |
 | Return 3 us after 80 fC (% of peak) | at most 1 | 0.14 | 0.07 | 0.07 |
 | CSA phase margin (deg) | at least 60 | 97 | 99 | 107 |

@@ -31,7 +31,7 @@ The plan of the channel was reviewed before design by readers who had no part in
      - Every loss counted, the gain was 2.79 mV/fC at typical and 2.48 at ss.
      - Breaks gain at ss
      - Ci is trimmed so that typical sits between ss and ff.
-     - Row gain at every corner. The first signoff run gives 2.72, 3.00 and 3.24 mV/fC at ss, tt and ff.
+     - Row gain at every corner. The CI run of 2026-12-23 gives 2.72, 3.00 and 3.24 mV/fC at ss, tt and ff.
    * - D5
      - Ri carried the pre-shift with a gate set for zero drop, so Ri Ci ran 15 to 35 % long and the peak moved with the code.
      - Degrades gain and peaking margin
@@ -86,9 +86,9 @@ The plan of the channel was reviewed before design by readers who had no part in
      - Mf's bound sets how fast the CSA returns. At 0.52 nA a second 80 fC pulse 5 us later found the output near its floor at ss, and steady 4 fC hits every 5 us (0.8 nA) ran the output into its floor.
      - Breaks the channel at a modest hit rate
      - The bound is now 1.25 nA, which returns 0.8 nA of steady hits. Two 80 fC pulses 5 us apart still overload the CSA, and the specification sets no rate.
-     - Bench repeat, two 80 fC pulses 5 us apart at every corner. Open, listed in signoff/pending.
+     - Our own row repeat_80fc (bench repeat), two 80 fC pulses 5 us apart at every corner. Open at ss (89 %), listed in signoff/pending.
    * - R2
      - The output-side gate of Ri, the shaper output minus Vsg of the replica, needs a voltage below ground at ss 1.62 V 0 C.
      - Breaks the baseline at ss
      - The output-side diode runs at 0.3 of the replica's current per W/L, which lifts that gate by about 0.45 Vov while the pair stays linear, and the pre-shift is lower.
-     - make dcop prints the output-side gate and its sink's margin. Bench dcop is a row of signoff/cedra.toml through a goal on that margin.
+     - Our own row output_gate_level in signoff/cedra.toml holds that gate above 0.05 V at every corner (0.09 V at ss), and make dcop prints its sink's margin.

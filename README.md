@@ -18,7 +18,7 @@ The feedback is the compensated MOS feedback of the plan. Mf, its replica diode 
 
 ## Results
 
-From the signoff run of the schematic (`signoff run signoff/cedra.toml`, run on the commit that added this table), at ss 1.62 V 0 C, tt 1.8 V 27 C and ff 1.98 V 70 C. No block is drawn yet, so every figure comes from the schematic with estimated wire loads.
+From the CI run of 2026-12-23 on a clean clone (`signoff run signoff/cedra.toml` on the commit before this table was last edited), at ss 1.62 V 0 C, tt 1.8 V 27 C and ff 1.98 V 70 C. No block is drawn yet, so every figure comes from the schematic with estimated wire loads.
 
 | Row | Limit | ss | tt | ff |
 |---|---|---|---|---|
@@ -34,8 +34,10 @@ From the signoff run of the schematic (`signoff run signoff/cedra.toml`, run on 
 | DAC span down / up (mV) | at least 32 | 49.7 / 41.8 | 40.2 / 40.4 | 42.6 / 42.9 |
 | Smallest DAC step (LSB) | at least 0 | 0.90 | 0.95 | 0.95 |
 | Power at 1.8 V (uW) | at most 250 | | 181 | |
+| Second 80 fC peak 5 us later (% of the first), our own row | 97 to 103 | 89.3 | 100.0 | 102.5 |
+| Output-side gate of Ri (V), our own row | at least 0.05 | 0.09 | 0.49 | 0.94 |
 
-Over 20 mismatch samples at tt, the trimmed offset is at most 0.43 fC against 0.8 fC (0.23 to 5.5 fC before trim), the smallest DAC step is 0.86 LSB, and the gain spread is 0.83 % against the 1 % stretch row. The 300 e stretch row is missed. The row model_agreement has no bench yet. The run ends in SIGNOFF OPEN, and signoff/pending lists every open item with its reason.
+Over 20 mismatch samples at tt, the trimmed offset is at most 0.43 fC against 0.8 fC (0.23 to 5.5 fC before trim), the smallest DAC step is 0.86 LSB, and the gain spread is 0.83 % against the 1 % stretch row. The 300 e stretch row is missed. The row model_agreement has no bench yet, and our own row repeat_80fc is missed at ss. The run ends in SIGNOFF OPEN, and signoff/pending lists every open item with its reason.
 
 ## Commands
 
@@ -47,7 +49,7 @@ The tests of the measurement package and the trim procedure:
 
     make test
 
-Both commands run `scripts/setup.sh` first, which installs what is missing (ngspice and make from Debian, numpy, pytest and matplotlib from PyPI). The project also needs `signoff`, the sign-off command installed on this machine, and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/cedra.toml` judges every row at every corner, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests and the whole signoff run and prints signoff/pending. Its last run took 9 minutes of wall time on 8 cores.
+Both commands run `scripts/setup.sh` first, which installs what is missing (ngspice and make from Debian, numpy, pytest and matplotlib from PyPI). The project also needs `signoff`, the sign-off command installed on this machine, and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/cedra.toml` judges every row at every corner, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests and the whole signoff run and prints signoff/pending. Its last run took 468 s of wall time on 8 cores, on a clean clone with an empty HOME.
 
 Longer runs are make targets whose results are committed: `make dcop` writes the operating point and headroom at the three corners and both crossings to `doc/operating_point.md`, and `make linearity-codes` writes the gain and INL at codes 0, 32 and 63 to `doc/linearity_codes.md`.
 

@@ -29,7 +29,7 @@ CEDRA is one readout channel for a silicon strip of up to 2 pF. Positive charge 
 
 ## Typical performance
 
-At tt, 1.8 V and 27 C, from the first signoff run of this cut (the README's results table gives every corner).
+At tt, 1.8 V and 27 C, from the CI run of 2026-12-23 (the README's results table gives every corner).
 
 | Figure | Value |
 |---|---|

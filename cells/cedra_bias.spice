@@ -5,7 +5,7 @@ XMN0 iamp iamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=4 ad=0.725 as=0.725 p
 
 * PMOS MIRROR FOR DIODE FEEDS
 XMN1 pm bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 1.25 uA
-XMP1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ mirror reference, Vsg near 0.75 V
+XMP1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ mirror reference
 XMP2 bnd pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ feeds the discriminator reference
 XMP3 bcd pm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ feeds the NMOS cascode diode
 
@@ -14,7 +14,7 @@ XMN2 bnd bnd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2
 
 * CASCODE BIASES
 * The PMOS cascode gate sits a resistor drop below a copy of V1, so M1 keeps the same Vsd at every corner.
-XMN3 bcd bcd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 0.04 puts Vgs near Vgs(M3) + 0.3 V, which sets Vds(M4)
+XMN3 bcd bcd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 0.023 puts Vgs near Vgs(M3) + 0.3 V, which sets Vds(M4)
 XMN4 bpd bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 1.25 uA
 XMP4 level level vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ M1 density at 1.25 uA, so its drain sits at V1
 XRP0 level bpd vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 0.23 V at 1.25 uA, which becomes Vsd(M1) at every corner
@@ -29,7 +29,7 @@ XMP6 ifb ifb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 XMN7 ish ish vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=1.305 as=1.305 pd=11.61 ps=11.61 $ 2 uA, copied into the resistor replica and the output diode; large for low flicker noise
 
 * BIAS LINE FILTERS
-* Every line that sets a current in the signal path is low-passed near 20 kHz, since the reference diodes' noise is copied with gain.
+* Every line that sets a current in the signal path is low-passed at 10 to 50 kHz, since the reference diodes' noise is copied with gain.
 XRN1 iamp vdd bn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt keeps it in triode at ss, where a standard device nearly turns off
 XRN2 bn1 vdd bn2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRN3 bn2 vdd bn3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

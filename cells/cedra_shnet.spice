@@ -13,7 +13,7 @@ XMrep replica replica lvl lvl sky130_fd_pr__pfet_01v8_lvt w=12 l=8 nf=12 ad=1.88
 XNrep replica ish vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=1.305 as=1.305 pd=11.61 ps=11.61 $ copies ish, large because its flicker noise moves Ri
 
 * GATE LINE FILTER
-* The line carries no DC current, so a 2 MOhm MOS resistor and 3.4 pF keep the replica's noise out of Ri.
+* The line carries no DC current, so a MOS resistor near 1 MOhm and 3.4 pF keep the replica's noise out of Ri.
 XRg1 replica vdd gate1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode
 XRg2 gate1 vdd gate2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRg3 gate2 vdd gate3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -23,12 +23,12 @@ XCg vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps
 * RD HALVES
 XMrd1 x gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.37 l=8 ad=0.6873 as=0.6873 pd=5.32 ps=5.32 $ gate referred to the fixed side
 XMrd2 x xgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.37 l=8 ad=0.6873 as=0.6873 pd=5.32 ps=5.32 $ gate follows X through Cc
-XCc1 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 1 of Cc, 1.24 pF, nine times the gate load of Mrd2
-XCc2 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 2 of Cc, 1.24 pF, nine times the gate load of Mrd2
-XCc3 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 3 of Cc, 1.24 pF, nine times the gate load of Mrd2
-XCc4 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 4 of Cc, 1.24 pF, nine times the gate load of Mrd2
-XCc5 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 5 of Cc, 1.24 pF, nine times the gate load of Mrd2
-XCc6 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 6 of Cc, 1.24 pF, nine times the gate load of Mrd2
+XCc1 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 1 of Cc, 1.24 pF, about eight times the gate load of Mrd2
+XCc2 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 2 of Cc, 1.24 pF, about eight times the gate load of Mrd2
+XCc3 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 3 of Cc, 1.24 pF, about eight times the gate load of Mrd2
+XCc4 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 4 of Cc, 1.24 pF, about eight times the gate load of Mrd2
+XCc5 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 5 of Cc, 1.24 pF, about eight times the gate load of Mrd2
+XCc6 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 6 of Cc, 1.24 pF, about eight times the gate load of Mrd2
 * Back-to-back PMOS pair, near a teraohm, holds the DC level of the coupled gate.
 * It settles over about a second after power-up, so Rd runs high until then.
 XMpr1 gate middle middle middle sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor half

@@ -1,8 +1,6 @@
 CEDRA dac: settled baseline at every trim code
 Vdd vdd 0 {vdd}
-.include cells/cedra_channel.spice
-.include benches/sources.inc
-Xchannel in hit vth trim0 trim1 trim2 trim3 trim4 trim5 iamp ifb ish idac vdd 0 cedra_channel
+.include benches/channel.inc
 
 .control
 save v(xchannel.sh)

@@ -1,8 +1,6 @@
 CEDRA function: hit decisions at 0, 0.5, 2, 10 and 80 fC
 Vdd vdd 0 {vdd}
-.include cells/cedra_channel.spice
-.include benches/sources.inc
-Xchannel in hit vth trim0 trim1 trim2 trim3 trim4 trim5 iamp ifb ish idac vdd 0 cedra_channel
+.include benches/channel.inc
 
 * Charges 0, 0.5, 2, 10 and 80 fC, 5 us apart, the largest last
 Itrain 0 sense pwl(0 0

@@ -1,8 +1,6 @@
 CEDRA repeat: two 80 fC pulses 5 us apart
 Vdd vdd 0 {vdd}
-.include cells/cedra_channel.spice
-.include benches/sources.inc
-Xchannel in hit vth trim0 trim1 trim2 trim3 trim4 trim5 iamp ifb ish idac vdd 0 cedra_channel
+.include benches/channel.inc
 
 * Second charge, 5 us after the first
 Isecond 0 sense pulse(0 80u 6u 0.1n 0.1n 0.9n 1)

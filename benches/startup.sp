@@ -1,8 +1,6 @@
 CEDRA startup: supply ramp from all nodes at 0 V
 Vdd vdd 0 pwl(0 0 10u {vdd})
-.include cells/cedra_channel.spice
-.include benches/sources.inc
-Xchannel in hit vth trim0 trim1 trim2 trim3 trim4 trim5 iamp ifb ish idac vdd 0 cedra_channel
+.include benches/channel.inc
 
 .control
 save v(xchannel.sh)

@@ -1,8 +1,11 @@
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+FIGURE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE)
 
 
 class DataError(Exception):
@@ -84,6 +87,24 @@ def read_codes(path):
     if not codes:
         raise DataError(f"{path}: no data lines")
     return np.array(codes, dtype=int), np.array(values, dtype=float)
+
+
+def read_figures(path, names=None):
+    path = Path(path)
+    figures = {}
+    for line in _read_lines(path):
+        match = FIGURE.match(line.strip())
+        if not match or (names is not None and match.group(1) not in names):
+            continue
+        if match.group(1) in figures:
+            raise DataError(f"{path}: '{match.group(1)}' is printed twice")
+        figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise DataError(f"{path}: no 'name = number' figure")
+    missing = [name for name in names or () if name not in figures]
+    if missing:
+        raise DataError(f"{path}: no figure {', '.join(missing)}")
+    return figures
 
 
 def _read_lines(path):

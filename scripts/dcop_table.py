@@ -1,7 +1,8 @@
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+from cedra.waveform import DataError, read_figures
 
 CONFIG = "signoff/cedra.toml"
 CASES = [
@@ -11,7 +12,6 @@ CASES = [
     ("ff 1.62 V 70 C", "ff", ["--at", "vdd=1.62", "--at", "temp=70"]),
     ("ss 1.62 V 70 C", "ss", ["--at", "vdd=1.62", "--at", "temp=70"]),
 ]
-FIGURE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
 
 
 def run_case(label, corner, extra, out):
@@ -23,14 +23,10 @@ def run_case(label, corner, extra, out):
     logs = sorted(out.glob("spec/dcop/*/run.log"))
     if len(logs) != 1:
         sys.exit(f"dcop at {label}: expected one run.log, found {len(logs)}")
-    figures = {}
-    for line in logs[0].read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if not figures:
-        sys.exit(f"dcop at {label}: no figures in {logs[0]}")
-    return figures
+    try:
+        return read_figures(logs[0])
+    except DataError as error:
+        sys.exit(f"dcop at {label}: {error}")
 
 
 def main():

@@ -1,12 +1,12 @@
-import re
 import subprocess
 import sys
 from pathlib import Path
 
+from cedra.waveform import DataError, read_figures
+
 FOLDER = Path("build/linearity_codes")
 CODES = (0, 32, 63)
 CORNERS = ("tt", "ss", "ff")
-FIGURE = re.compile(r"^(gain_mv_fc|inl_pct) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
 CONFIG = """include = "signoff/cedra.limits.toml"
 name = "linearity-codes"
 
@@ -52,16 +52,10 @@ def main():
             sys.exit(f"linearity_codes: code {code} failed: {result.stderr.strip()}")
         for corner in CORNERS:
             log = out / "spec" / f"code{code}" / corner / "post.log"
-            if not log.is_file():
-                sys.exit(f"linearity_codes: {log} is missing")
-            figures = {}
-            for line in log.read_text().splitlines():
-                match = FIGURE.match(line.strip())
-                if match:
-                    figures[match.group(1)] = float(match.group(2))
-            if set(figures) != {"gain_mv_fc", "inl_pct"}:
-                sys.exit(f"linearity_codes: {log} lacks the gain or the INL")
-            results[code, corner] = figures
+            try:
+                results[code, corner] = read_figures(log, ("gain_mv_fc", "inl_pct"))
+            except DataError as error:
+                sys.exit(f"linearity_codes: {error}")
 
     # TABLE
     lines = [

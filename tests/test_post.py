@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from cedra import post
+from cedra.waveform import DataError, read_figures
 from test_measure import crrc, detector, grid
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -252,3 +253,30 @@ def test_module_entry(tmp_path):
     (tmp_path / "pulse.txt").unlink()
     done = subprocess.run([sys.executable, "-m", "cedra.post", "pulse"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 1 and done.stdout == ""
+
+
+# FIGURES PRINTED BY A RUN
+
+def test_figures_are_read_by_name(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: banner\ngain_mv_fc = 2.95\ninl_pct = 0.5\nother = 7\n")
+    assert read_figures(log, ("inl_pct", "gain_mv_fc")) == {"gain_mv_fc": 2.95, "inl_pct": 0.5}
+    assert read_figures(log)["other"] == 7.0
+
+
+@pytest.mark.parametrize(
+    "content, message",
+    [
+        (None, "missing"),
+        ("Error: no such vector\n", "no 'name = number' figure"),
+        ("gain_mv_fc = 2.95\n", "no figure inl_pct"),
+        ("gain_mv_fc = 2.95\ninl_pct = nan-ish\n", "no figure inl_pct"),
+        ("gain_mv_fc = 2.95\ngain_mv_fc = 3.1\ninl_pct = 0.5\n", "printed twice"),
+    ],
+)
+def test_figures_missing_or_garbled_fail(tmp_path, content, message):
+    log = tmp_path / "run.log"
+    if content is not None:
+        log.write_text(content)
+    with pytest.raises(DataError, match=message):
+        read_figures(log, ("gain_mv_fc", "inl_pct"))

@@ -18,7 +18,7 @@ The feedback is the compensated MOS feedback of the plan. Mf, its replica diode 
 
 ## Results
 
-From the CI run of 2026-12-23 on a clean clone (`signoff run signoff/cedra.toml` on the commit before this table was last edited), at ss 1.62 V 0 C, tt 1.8 V 27 C and ff 1.98 V 70 C. No block is drawn yet, so every figure comes from the schematic with estimated wire loads.
+From the CI run of 2026-12-23 on a clean clone (`signoff run signoff/cedra.toml`, figures identical in both runs of that day), at ss 1.62 V 0 C, tt 1.8 V 27 C and ff 1.98 V 70 C. No block is drawn yet, so every figure comes from the schematic with estimated wire loads.
 
 | Row | Limit | ss | tt | ff |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The tests of the measurement package and the trim procedure:
 
     make test
 
-Both commands run `scripts/setup.sh` first, which installs what is missing (ngspice and make from Debian, numpy, pytest and matplotlib from PyPI). The project also needs `signoff`, the sign-off command installed on this machine, and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/cedra.toml` judges every row at every corner, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests and the whole signoff run and prints signoff/pending. Its last run took 468 s of wall time on 8 cores, on a clean clone with an empty HOME.
+Both commands run `scripts/setup.sh` first, which installs what is missing (ngspice and make from Debian, numpy, pytest and matplotlib from PyPI). The project also needs `signoff`, the sign-off command installed on this machine, and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/cedra.toml` judges every row at every corner, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests and the whole signoff run and prints signoff/pending. Its last run took 726 s of wall time on 8 cores, on a clean clone with an empty HOME (468 s in the run before, with the same figures).
 
 Longer runs are make targets whose results are committed: `make dcop` writes the operating point and headroom at the three corners and both crossings to `doc/operating_point.md`, and `make linearity-codes` writes the gain and INL at codes 0, 32 and 63 to `doc/linearity_codes.md`.
 

@@ -2,7 +2,7 @@ CONFIG = signoff/cedra.toml
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup channel test signoff dcop linearity-codes clean
+.PHONY: setup channel test signoff dcop linearity-codes crossings startup-runs clean
 
 # SETUP
 setup:
@@ -28,6 +28,14 @@ dcop: setup
 # LINEARITY AT THE TRIM ENDS
 linearity-codes: setup
 	$(PYTHON) scripts/linearity_codes.py doc/linearity_codes.md
+
+# CROSSINGS OUTSIDE THE LOCKED CORNERS
+crossings: setup
+	$(PYTHON) scripts/crossings.py doc/crossings.md
+
+# START-UP UNDER MISMATCH AND LEAKAGE
+startup-runs: setup
+	$(PYTHON) scripts/startup_runs.py doc/startup.md
 
 clean:
 	rm -rf build

@@ -13,6 +13,14 @@ echo "baseline_v = $&v(xchannel.sh)"
 echo "feedback_gate_line_v = $&v(xchannel.xcsa.xfb.line)"
 echo "resistor_gate_line_v = $&v(xchannel.xshaper.xnet.gate)"
 echo "output_gate_line_v = $&v(xchannel.xshaper.xnet.shgate)"
+echo "coupled_gate_v = $&v(xchannel.xshaper.xnet.xgate)"
+let offset = 1000 * (v(xchannel.xshaper.xnet.xgate) - v(xchannel.x) - v(xchannel.xshaper.xnet.gate) + v(xchannel.s))
+echo "coupled_gate_offset_mv = $&offset"
+let offset = 1000 * (v(xchannel.x) - v(xchannel.s))
+echo "x_offset_mv = $&offset"
+echo "hold_line_v = $&v(xchannel.xshaper.xnet.hold)"
+let hold = 1e9 * @m.xchannel.xshaper.xnet.xnhold.msky130_fd_pr__nfet_01v8[id]
+echo "hold_current_na = $&hold"
 let preshift = v(xchannel.s) - v(xchannel.sh)
 echo "preshift_v = $&preshift"
 let offset = 1000 * (v(xchannel.s) - v(in))

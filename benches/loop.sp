@@ -1,4 +1,4 @@
-CEDRA loop: CSA and shaper loop gains by two-way injection at each amplifier output
+CEDRA loop: responses of the CSA and shaper loops to two-way injection at each amplifier output
 Vdd vdd 0 {vdd}
 .include benches/sources.inc
 
@@ -9,7 +9,7 @@ Xcsa in csadrive bp bc bn vdd 0 cedra_amp
 Vcsa csadrive out dc 0 ac 0
 Icsa 0 csadrive dc 0 ac 0
 Xfb in out x ifb vdd 0 cedra_fb
-Xnet out x s sh lvl bs vdd 0 cedra_shnet
+Xnet out x s sh lvl bs ifb vdd 0 cedra_shnet
 Xshaper s shdrive bp bc bn vdd 0 cedra_amp
 Vshaper shdrive sh dc 0 ac 0
 Ishaper 0 shdrive dc 0 ac 0
@@ -19,6 +19,8 @@ Xdisc sh vth hit bnd vdd 0 cedra_disc
 .control
 * The strip source carries an AC value for the noise deck, so it is silenced here.
 alter idet acmag = 0
+set wr_singlescale
+set wr_vecnames
 
 * CSA LOOP
 alter vcsa acmag = 1
@@ -26,19 +28,15 @@ ac dec 20 1k 10G
 alter vcsa acmag = 0
 alter icsa acmag = 1
 ac dec 20 1k 10G
-let voltage1 = ac1.v(csadrive)
-let current1 = ac1.i(vcsa)
-let voltage2 = v(csadrive)
-let current2 = i(vcsa)
-let loop = -1/(1-1/(2*(current1*voltage2 - voltage1*current2) + voltage1 + current2))
-let magnitude = abs(loop)
-let phase = 180/pi*cph(loop)
-meas ac csa_crossover_hz when magnitude=1 fall=1
-meas ac csa_phase find phase when magnitude=1 fall=1
-let csa_pm_deg = 180 + csa_phase
-let csa_dc_gain = magnitude[0]
-echo "csa_pm_deg = $&csa_pm_deg"
-echo "csa_loop_gain_lf = $&csa_dc_gain"
+let voltage_run_voltage_real = real(ac1.v(csadrive))
+let voltage_run_voltage_imag = imag(ac1.v(csadrive))
+let voltage_run_current_real = real(ac1.i(vcsa))
+let voltage_run_current_imag = imag(ac1.i(vcsa))
+let current_run_voltage_real = real(v(csadrive))
+let current_run_voltage_imag = imag(v(csadrive))
+let current_run_current_real = real(i(vcsa))
+let current_run_current_imag = imag(i(vcsa))
+wrdata loop_csa.txt voltage_run_voltage_real voltage_run_voltage_imag voltage_run_current_real voltage_run_current_imag current_run_voltage_real current_run_voltage_imag current_run_current_real current_run_current_imag
 alter icsa acmag = 0
 
 * SHAPER LOOP
@@ -47,16 +45,14 @@ ac dec 20 1k 10G
 alter vshaper acmag = 0
 alter ishaper acmag = 1
 ac dec 20 1k 10G
-let voltage1 = ac3.v(shdrive)
-let current1 = ac3.i(vshaper)
-let voltage2 = v(shdrive)
-let current2 = i(vshaper)
-let loop = -1/(1-1/(2*(current1*voltage2 - voltage1*current2) + voltage1 + current2))
-let magnitude = abs(loop)
-let phase = 180/pi*cph(loop)
-meas ac shaper_crossover_hz when magnitude=1 fall=1
-meas ac shaper_phase find phase when magnitude=1 fall=1
-let shaper_pm_deg = 180 + shaper_phase
-echo "shaper_pm_deg = $&shaper_pm_deg"
+let voltage_run_voltage_real = real(ac3.v(shdrive))
+let voltage_run_voltage_imag = imag(ac3.v(shdrive))
+let voltage_run_current_real = real(ac3.i(vshaper))
+let voltage_run_current_imag = imag(ac3.i(vshaper))
+let current_run_voltage_real = real(v(shdrive))
+let current_run_voltage_imag = imag(v(shdrive))
+let current_run_current_real = real(i(vshaper))
+let current_run_current_imag = imag(i(vshaper))
+wrdata loop_shaper.txt voltage_run_voltage_real voltage_run_voltage_imag voltage_run_current_real voltage_run_current_imag current_run_voltage_real current_run_voltage_imag current_run_current_real current_run_current_imag
 .endc
 .end

@@ -1,3 +1,4 @@
+from contextlib import contextmanager
 from dataclasses import dataclass
 
 import numpy as np
@@ -6,8 +7,17 @@ ELECTRON_CHARGE = 1.602176634e-19
 BASELINE_WINDOW = 50e-9
 RETURN_DELAY = 3e-6
 PULSE_WIDTH_LIMIT = 10e-9
+CHARGE_DETECT_FRACTION = 0.01
 DAC_CODES = 64
 DAC_MID_CODE = 32
+NOISE_BAND = (100.0, 1e9)
+NOISE_BAND_TOLERANCE = 1e-3
+LOOP_START_PHASE_LIMIT = 90.0
+STARTUP_PULSE_SPAN = 5e-6
+STARTUP_BASELINE_LIMIT = 1e-3
+STARTUP_PEAK_LIMIT = 0.01
+# Half the nominal 3 mV/fC at the 10 fC of the start-up charges, below which the channel gives no working pulse
+STARTUP_PEAK_MINIMUM = 15e-3
 
 
 class MeasurementError(ValueError):
@@ -36,32 +46,55 @@ class Dac:
     step_min_lsb: float
 
 
+@dataclass(frozen=True)
+class PhaseMargin:
+    margin_deg: float
+    crossover_hz: float
+    low_frequency_gain: float
+
+
+@dataclass(frozen=True)
+class Startup:
+    settle_us: float
+    reference_baseline_v: float
+    reference_peak_mv: float
+
+
 def charge_fc(time, current):
     time, current = _record(time, current)
     return _integral(current, time) * 1e15
 
 
-def pulse_start(time, current):
+def charge_starts(time, current):
     time, current = _record(time, current)
     top = current.max()
     if not top > 0:
         raise MeasurementError("the detector current has no positive pulse")
-    half = 0.5 * top
-    above = current >= half
+    above = current > CHARGE_DETECT_FRACTION * top
     if above[0]:
-        raise MeasurementError("the detector current starts above half its maximum, so its rising edge is not in the record")
-    rise = int(np.argmax(above))
-    start = _crossing(time, current, rise, half)
+        raise MeasurementError("the detector current is already high where the record begins, so its rising edge is not in the record")
+    rises = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    falls = np.flatnonzero(above[:-1] & ~above[1:]) + 1
+    if falls.size < rises.size:
+        raise MeasurementError("the detector current never falls back after its last rise")
 
-    # Reject a record whose current column is really a slow signal
-    below_again = np.flatnonzero(~above[rise:])
-    if below_again.size == 0:
-        raise MeasurementError("the detector current never falls back below half its maximum")
-    fall = rise + int(below_again[0])
-    width = _crossing(time, current, fall, half) - start
-    if width > PULSE_WIDTH_LIMIT:
-        raise MeasurementError(f"the detector current stays above half its maximum for {width * 1e9:.3g} ns, not a short pulse")
-    return start
+    # EDGES AT HALF OF EACH PULSE
+    starts = []
+    for rise, fall in zip(rises, falls):
+        half = 0.5 * current[rise:fall].max()
+        high = rise + np.flatnonzero(current[rise:fall] >= half)
+        start = _crossing(time, current, high[0], half)
+        width = _crossing(time, current, high[-1] + 1, half) - start
+
+        # Reject a record whose current column is really a slow signal
+        if width > PULSE_WIDTH_LIMIT:
+            raise MeasurementError(f"the detector current stays above half its peak for {width * 1e9:.3g} ns from {start * 1e6:.5g} us, not a short pulse")
+        starts.append(start)
+    return np.array(starts)
+
+
+def pulse_start(time, current):
+    return float(charge_starts(time, current)[0])
 
 
 def pulse(time, shaper, current, with_return=True):
@@ -69,9 +102,7 @@ def pulse(time, shaper, current, with_return=True):
     start = pulse_start(time, current)
 
     # BASELINE
-    if start - BASELINE_WINDOW < time[0]:
-        raise MeasurementError(f"only {(start - time[0]) * 1e9:.3g} ns before the pulse, {BASELINE_WINDOW * 1e9:.0f} ns needed for the baseline")
-    baseline = _window_mean(time, shaper, start - BASELINE_WINDOW, start)
+    baseline = _baseline(time, shaper, start)
 
     # PEAK
     after = time >= start
@@ -113,12 +144,37 @@ def linearity(charges_fc, peaks_mv):
     return Linearity(float(slope), float(np.max(np.abs(residual)) / full_scale * 100))
 
 
+def second_peak_pct(time, shaper, current):
+    time, shaper, current = _record(time, shaper, current)
+    starts = charge_starts(time, current)
+    if starts.size != 2:
+        raise MeasurementError(f"{starts.size} {'charge' if starts.size == 1 else 'charges'} in the record, expected 2")
+    first, second = starts
+
+    # FIRST PEAK ABOVE THE BASELINE
+    first_peak = _peak(time, shaper, first, second)[1] - _baseline(time, shaper, first)
+    if not first_peak > 0:
+        raise MeasurementError("the shaper output never rises above its baseline after the first charge")
+
+    # SECOND PEAK ABOVE THE TAIL
+    level = float(np.interp(second, time, shaper))
+    second_peak = _peak(time, shaper, second, time[-1])[1] - level
+    return second_peak / first_peak * 100
+
+
 def noise_rms(frequency, density):
     frequency, density = _record(frequency, density)
     if np.any(density < 0):
         raise MeasurementError("the noise density is negative")
     if frequency[0] < 0:
         raise MeasurementError("the noise spectrum has negative frequencies")
+    if not np.any(density > 0):
+        raise MeasurementError("the noise density is zero everywhere")
+
+    # BAND OF THE NOISE DECK
+    low, high = NOISE_BAND
+    if abs(frequency[0] / low - 1) > NOISE_BAND_TOLERANCE or abs(frequency[-1] / high - 1) > NOISE_BAND_TOLERANCE:
+        raise MeasurementError(f"the noise spectrum spans {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, not the band {low:.6g} to {high:.6g} Hz")
     return float(np.sqrt(_integral(density**2, frequency)))
 
 
@@ -164,6 +220,107 @@ def dac(codes, baselines):
     )
 
 
+def tian_loop_gain(voltage_run_voltage, voltage_run_current, current_run_voltage, current_run_current):
+    responses = [np.asarray(response, dtype=complex) for response in (voltage_run_voltage, voltage_run_current, current_run_voltage, current_run_current)]
+    if responses[0].ndim != 1 or responses[0].size == 0:
+        raise MeasurementError("the injection responses are not one list of points each")
+    for response in responses:
+        if response.shape != responses[0].shape:
+            raise MeasurementError(f"an injection response has {response.size} points against {responses[0].size}")
+        if not np.all(np.isfinite(response)):
+            raise MeasurementError("an injection response holds values that are not finite")
+
+    # TWO-WAY COMBINATION
+    # The voltage run drives the series source and the current run the shunt source, both at the amplifier
+    # output, and each gives the voltage there and the current through the series source towards the load.
+    voltage_voltage, voltage_current, current_voltage, current_current = responses
+    with np.errstate(divide="ignore", invalid="ignore"):
+        loop = -1 / (1 - 1 / (2 * (voltage_current * current_voltage - voltage_voltage * current_current) + voltage_voltage + current_current))
+    singular = ~np.isfinite(loop)
+    if singular.any():
+        raise MeasurementError(f"the two injections give no loop gain at point {int(np.argmax(singular)) + 1}")
+    return loop
+
+
+def phase_margin(frequency, loop):
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 2:
+        raise MeasurementError("a loop gain needs at least two frequencies")
+    if loop.shape != frequency.shape:
+        raise MeasurementError(f"the loop gain has {loop.size} points against {frequency.size} frequencies")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
+        raise MeasurementError("a loop gain holds values that are not finite")
+    if not frequency[0] > 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the frequencies of a loop gain do not rise from above 0 Hz")
+    magnitude = np.abs(loop)
+    if not np.all(magnitude > 0):
+        raise MeasurementError(f"the loop gain is zero at {frequency[int(np.argmin(magnitude))]:.6g} Hz")
+
+    # LOWEST FREQUENCY
+    # A loop gain near -1 there is positive feedback, and 180 degrees plus its phase would read as a wide margin.
+    start_phase = float(np.degrees(np.angle(loop[0])))
+    if abs(start_phase) > LOOP_START_PHASE_LIMIT:
+        raise MeasurementError(f"the loop gain has a phase of {start_phase:.1f} deg at {frequency[0]:.6g} Hz, more than {LOOP_START_PHASE_LIMIT:.0f} deg from 0, so its feedback is not negative")
+    if not magnitude[0] > 1:
+        raise MeasurementError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency {frequency[0]:.6g} Hz, already below unity")
+
+    # UNITY CROSSINGS
+    level = np.log(magnitude)
+    above = level > 0
+    crossings = np.flatnonzero(above[:-1] != above[1:])
+    if crossings.size == 0:
+        raise MeasurementError(f"the loop gain stays above unity up to {frequency[-1]:.6g} Hz, so it never crosses")
+
+    # SMALLEST MARGIN
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    scale = np.log(frequency)
+    margins = []
+    for index in crossings:
+        fraction = level[index] / (level[index] - level[index + 1])
+        crossover = float(np.exp(scale[index] + fraction * (scale[index + 1] - scale[index])))
+        margins.append((float(180 + phase[index] + fraction * (phase[index + 1] - phase[index])), crossover))
+    margin, crossover = min(margins)
+    return PhaseMargin(margin, crossover, float(magnitude[0]))
+
+
+def startup(reference_time, reference_shaper, reference_current, time, shaper, current):
+    # REFERENCE FROM THE OPERATING POINT
+    with _part("reference"):
+        reference_time, reference_shaper, reference_current = _record(reference_time, reference_shaper, reference_current)
+        first = _pulse_windows(reference_time, charge_starts(reference_time, reference_current))[0]
+        reference_baseline = _baseline(reference_time, reference_shaper, first[0])
+        reference_peak = _peak(reference_time, reference_shaper, *first)[1] - reference_baseline
+    dead = not reference_peak >= STARTUP_PEAK_MINIMUM
+
+    with _part("record"):
+        time, shaper, current = _record(time, shaper, current)
+        windows = _pulse_windows(time, charge_starts(time, current))
+
+        # PEAK OF EVERY CHARGE
+        peaks_off = []
+        for start, stop in windows:
+            baseline = _baseline(time, shaper, start)
+            moment, top = _peak(time, shaper, start, stop)
+            peaks_off.append((dead or abs(top - baseline - reference_peak) > STARTUP_PEAK_LIMIT * reference_peak, moment))
+
+        # BASELINE OUTSIDE THE PULSES
+        quiet = np.ones(time.size, dtype=bool)
+        for start, stop in windows:
+            quiet &= ~((time >= start) & (time <= stop))
+        if not quiet.any():
+            raise MeasurementError(f"no sample outside the {STARTUP_PULSE_SPAN * 1e6:.0f} us after each charge")
+        baseline_off = quiet & (dead | (np.abs(shaper - reference_baseline) > STARTUP_BASELINE_LIMIT))
+
+    # LAST TIME ANYTHING IS OFF
+    if peaks_off[-1][0] or baseline_off[np.flatnonzero(quiet)[-1]]:
+        settle = time[-1]
+    else:
+        moments = [moment for off, moment in peaks_off if off] + time[baseline_off].tolist()
+        settle = max(moments, default=time[0])
+    return Startup(float(settle) * 1e6, reference_baseline, reference_peak * 1e3)
+
+
 def _record(scale, *signals):
     scale = np.asarray(scale, dtype=float)
     arrays = [np.asarray(signal, dtype=float) for signal in signals]
@@ -187,6 +344,45 @@ def _integral(values, scale):
 def _crossing(time, values, index, level):
     before, after = values[index - 1], values[index]
     return time[index - 1] + (level - before) * (time[index] - time[index - 1]) / (after - before)
+
+
+def _baseline(time, values, start):
+    if start - BASELINE_WINDOW < time[0]:
+        raise MeasurementError(f"only {(start - time[0]) * 1e9:.3g} ns before the charge at {start * 1e6:.5g} us, {BASELINE_WINDOW * 1e9:.0f} ns needed for the baseline")
+    return _window_mean(time, values, start - BASELINE_WINDOW, start)
+
+
+def _pulse_windows(time, starts):
+    stops = np.minimum(starts + STARTUP_PULSE_SPAN, np.append(starts[1:], time[-1]))
+    return list(zip(starts.tolist(), stops.tolist()))
+
+
+def _peak(time, values, begin, end):
+    inside = np.flatnonzero((time >= begin) & (time <= end))
+    if inside.size == 0:
+        raise MeasurementError(f"no sample from {begin * 1e6:.6g} to {end * 1e6:.6g} us for a peak")
+    index = int(inside[np.argmax(values[inside])])
+    if index == inside[0] or index == inside[-1]:
+        return float(time[index]), float(values[index])
+
+    # Parabola through the largest sample and its neighbours, since the solver steps widely over the top
+    (before, middle, after), (low, top, high) = time[index - 1:index + 2], values[index - 1:index + 2]
+    if not before < middle < after:
+        return float(middle), float(top)
+    slope = (top - low) / (middle - before)
+    curvature = ((high - top) / (after - middle) - slope) / (after - before)
+    if not curvature < 0:
+        return float(middle), float(top)
+    moment = (before + middle) / 2 - slope / (2 * curvature)
+    return float(moment), float(low + slope * (moment - before) + curvature * (moment - before) * (moment - middle))
+
+
+@contextmanager
+def _part(label):
+    try:
+        yield
+    except MeasurementError as error:
+        raise MeasurementError(f"{label}: {error}") from None
 
 
 def _window_mean(time, values, begin, end):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from cedra import measure
 from cedra.measure import MeasurementError
-from cedra.waveform import DataError, read_codes, read_table
+from cedra.waveform import DataError, read_codes, read_columns, read_table
 
 
 def pulse_figures(folder):
@@ -41,11 +41,13 @@ def linearity_figures(folder):
     peaks = [peak for _, peak in points]
     with _about(folder):
         fit = measure.linearity(charges, peaks)
-    figures = [("gain_mv_fc", fit.gain_mv_fc), ("inl_pct", fit.inl_pct)]
-    names = [f"peak_mv_{round(charge):02d}" for charge in charges]
-    if len(set(names)) == len(names):
-        figures += list(zip(names, peaks))
-    return figures
+
+    # ONE PEAK FIGURE A CHARGE
+    names = [f"peak_mv_{_charge_name(charge)}" for charge in charges]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise DataError(f"{folder}: two records give the same charge ({', '.join(repeated)})")
+    return [("gain_mv_fc", fit.gain_mv_fc), ("inl_pct", fit.inl_pct)] + list(zip(names, peaks))
 
 
 def noise_figures(folder):
@@ -55,6 +57,44 @@ def noise_figures(folder):
     with _about(f"{spectrum.path} and {path}"):
         enc = measure.enc_electrons(spectrum.column(0), spectrum.column(1), time, shaper, current)
     return [("enc_e", enc)]
+
+
+def loop_figures(folder):
+    figures = []
+    for loop in ("csa", "shaper"):
+        path = folder / f"loop_{loop}.txt"
+        table = read_columns(path, LOOP_COLUMNS)
+        responses = [table.column(index) + 1j * table.column(index + 1) for index in range(1, len(LOOP_COLUMNS), 2)]
+        with _about(path):
+            margin = measure.phase_margin(table.column(0), measure.tian_loop_gain(*responses))
+        figures += [
+            (f"{loop}_pm_deg", margin.margin_deg),
+            (f"{loop}_crossover_hz", margin.crossover_hz),
+            (f"{loop}_loop_gain_lf", margin.low_frequency_gain),
+        ]
+    return figures
+
+
+def repeat_figures(folder):
+    path = folder / "repeat.txt"
+    time, shaper, current = _transient(path)
+    with _about(path):
+        ratio = measure.second_peak_pct(time, shaper, current)
+    return [("second_peak_pct", ratio)]
+
+
+def startup_figures(folder):
+    reference_path = folder / "startup_reference.txt"
+    record_path = folder / "startup_record.txt"
+    reference = _transient(reference_path)
+    record = _transient(record_path)
+    with _about(f"{reference_path} and {record_path}"):
+        figures = measure.startup(*reference, *record)
+    return [
+        ("settle_us", figures.settle_us),
+        ("reference_baseline_v", figures.reference_baseline_v),
+        ("reference_peak_mv", figures.reference_peak_mv),
+    ]
 
 
 def dac_figures(folder):
@@ -73,8 +113,23 @@ BENCHES = {
     "pulse": pulse_figures,
     "linearity": linearity_figures,
     "noise": noise_figures,
+    "loop": loop_figures,
+    "repeat": repeat_figures,
+    "startup": startup_figures,
     "dac": dac_figures,
 }
+
+LOOP_COLUMNS = (
+    "frequency",
+    "voltage_run_voltage_real",
+    "voltage_run_voltage_imag",
+    "voltage_run_current_real",
+    "voltage_run_current_imag",
+    "current_run_voltage_real",
+    "current_run_voltage_imag",
+    "current_run_current_real",
+    "current_run_current_imag",
+)
 
 
 @contextmanager
@@ -83,6 +138,13 @@ def _about(source):
         yield
     except MeasurementError as error:
         raise MeasurementError(f"{source}: {error}") from None
+
+
+def _charge_name(charge):
+    tenths = round(charge * 10)
+    if tenths % 10:
+        return f"{tenths // 10}p{tenths % 10}"
+    return f"{tenths // 10:02d}"
 
 
 def _transient(path):

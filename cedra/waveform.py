@@ -62,6 +62,13 @@ def read_table(path, scale, count, minimum_rows=2):
     return Table(path, names, tuple(data[:, index].copy() for index in range(count)))
 
 
+def read_columns(path, names):
+    table = read_table(path, names[0], len(names))
+    if tuple(name.lower() for name in table.names) != tuple(names):
+        raise DataError(f"{path}: columns {' '.join(table.names)}, expected {' '.join(names)}")
+    return table
+
+
 def read_codes(path):
     path = Path(path)
     codes = []

@@ -45,12 +45,16 @@ XRP1 bpd vdd bp1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd
 XRP2 bp1 vdd bp2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRP3 bp2 vdd bp3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRP4 bp3 vdd bp vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCP vss bp vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.9 pF gate capacitor
+* The bp capacitor goes to vdd, so bp rises with the supply and both PMOS cascodes stay off until the
+* bias current pulls it down. The CSA input then reaches V1 from below, through the fast side of Mf.
+XCP vdd bp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near depletion at 0.6 to 0.9 V, so 1.8 to 2.7 pF; a cascode gate needs no more
 XRC1 bcd vss bc1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt, since a standard PMOS with 1 V of drive is barely on and the line would take milliseconds to charge
 XRC2 bc1 vss bc2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRC3 bc2 vss bc3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRC4 bc3 vss bc vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCC vss bc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4 pF gate capacitor
+* The bc capacitor also goes to vdd, so the NMOS cascodes conduct from the start and hold both outputs
+* low while the PMOS cascodes are off. Otherwise the CSA output floats up at ff and lifts the input above V1.
+XCC vdd bc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PMOS gate capacitor
 
 * ESTIMATED WIRE LOADS
 Cw1 bn vss 10f

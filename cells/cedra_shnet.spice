@@ -1,4 +1,4 @@
-.subckt cedra_shnet out x s sh lvl ish vdd vss
+.subckt cedra_shnet out x s sh lvl ish ifb vdd vss
 
 * DIFFERENTIATOR CAPACITOR
 XCd1 x out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 1 of Cd = 6 Cf
@@ -21,18 +21,25 @@ XRg4 gate3 vdd gate vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145
 XCg vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor
 
 * RD HALVES
-XMrd1 x gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.37 l=8 ad=0.6873 as=0.6873 pd=5.32 ps=5.32 $ gate referred to the fixed side
-XMrd2 x xgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.37 l=8 ad=0.6873 as=0.6873 pd=5.32 ps=5.32 $ gate follows X through Cc
+XMrd1 x gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.65 l=8 ad=0.7685 as=0.7685 pd=5.88 ps=5.88 $ gate referred to the fixed side; 2.65 um sets Rd Cd = Ri Ci with the coupled gate 20 mV above this one
+XMrd2 x xgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.65 l=8 ad=0.7685 as=0.7685 pd=5.88 ps=5.88 $ gate follows X through Cc
 XCc1 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 1 of Cc, 1.24 pF, about eight times the gate load of Mrd2
 XCc2 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 2 of Cc, 1.24 pF, about eight times the gate load of Mrd2
 XCc3 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 3 of Cc, 1.24 pF, about eight times the gate load of Mrd2
 XCc4 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 4 of Cc, 1.24 pF, about eight times the gate load of Mrd2
 XCc5 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 5 of Cc, 1.24 pF, about eight times the gate load of Mrd2
 XCc6 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 6 of Cc, 1.24 pF, about eight times the gate load of Mrd2
-* Back-to-back PMOS pair, near a teraohm, holds the DC level of the coupled gate.
-* It settles over about a second after power-up, so Rd runs high until then.
-XMpr1 gate middle middle middle sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor half
-XMpr2 xgate middle middle middle sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor half
+* COUPLED GATE LEVEL
+* Mrestore ties the coupled gate to the replica. Its gate line sits a diode drop (Mhold at Ihold) above
+* the coupled gate and is carried along by Chold, so when X falls, even below ground at ss, Mrestore passes
+* no more than Ihold, while at rest it is Ut / (2 Ihold), near 13 MOhm, which keeps R Cc near 20 us.
+* Ihold returns through Mrestore and holds the coupled gate Ut ln 2 above the replica.
+XPhold1 holdsource ifb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series at a tenth of the ifb diode's W/L and at its width, so Ihold is near 1 nA
+XPhold2 hold ifb holdsource vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNhold hold hold xgate vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak inversion at Ihold, matched to Mrestore
+XNrestore replica hold xgate vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XChold1 hold xgate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 1 of Chold, 0.41 pF against about 30 fF on the hold line
+XChold2 hold xgate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 2 of Chold
 
 * RI HALVES
 XMri1 sh gate s lvl sky130_fd_pr__pfet_01v8_lvt w=1.62 l=8 ad=0.4698 as=0.4698 pd=3.82 ps=3.82 $ Ri Ci = Rd Cd with the diode's shift counted

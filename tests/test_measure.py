@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -54,6 +57,14 @@ def test_start_rejects_a_slow_signal_in_the_current_column():
     time = grid()
     with pytest.raises(MeasurementError, match="not a short pulse"):
         measure.pulse_start(time, crrc(time, 0.24, baseline=0.0))
+
+
+def test_every_charge_is_found():
+    time = grid(stop=12e-6)
+    time = np.unique(np.concatenate([time, grid(stop=12e-6, at=6.3e-6)]))
+    current = detector(time, 80e-6) + detector(time, 20e-6, at=6.3e-6)
+    assert measure.charge_starts(time, current) == pytest.approx([START, 6.3e-6 + 0.05e-9], abs=1e-15)
+    assert measure.pulse_start(time, current) == pytest.approx(START, abs=1e-15)
 
 
 # PULSE FIGURES
@@ -121,6 +132,50 @@ def test_pulse_rejects_nan_and_unequal_lengths():
         measure.pulse(time, crrc(time, 0.24)[:-1], detector(time, 80e-6))
 
 
+# REPEAT
+
+SECOND_AT = 6e-6
+
+
+def repeat_record(first, second, tail=0.0):
+    time = np.unique(np.concatenate([grid(stop=12e-6, at=1e-6), grid(stop=12e-6, at=SECOND_AT)]))
+    current = detector(time, 80e-6, at=1e-6) + detector(time, 80e-6, at=SECOND_AT)
+    shaper = crrc(time, first, start=1e-6 + 0.05e-9) + crrc(time, second, start=SECOND_AT + 0.05e-9, baseline=0.0)
+    shaper += tail * (time > 3e-6)
+    return time, shaper, current
+
+
+@pytest.mark.parametrize("first, second", [(0.24, 0.228), (0.228, 0.24)])
+def test_second_peak_in_both_orders(first, second):
+    ratio = measure.second_peak_pct(*repeat_record(first, second))
+    assert ratio == pytest.approx(second / first * 100, rel=1e-5)
+
+
+def test_second_peak_rides_on_the_tail():
+    ratio = measure.second_peak_pct(*repeat_record(0.24, 0.228, tail=0.02))
+    assert ratio == pytest.approx(95.0, rel=1e-5)
+
+
+def test_second_peak_needs_two_charges():
+    time, shaper, current = repeat_record(0.24, 0.228)
+    with pytest.raises(MeasurementError, match="1 charge in the record, expected 2"):
+        measure.second_peak_pct(time, shaper, detector(time, 80e-6, at=1e-6))
+    third = detector(time, 80e-6, at=9e-6)
+    with pytest.raises(MeasurementError, match="3 charges in the record, expected 2"):
+        measure.second_peak_pct(time, shaper, current + third)
+    with pytest.raises(MeasurementError, match="no positive pulse"):
+        measure.second_peak_pct(time, shaper, np.zeros_like(time))
+
+
+def test_second_peak_rejects_a_bad_record():
+    time, shaper, current = repeat_record(0.24, 0.228)
+    shaper[4000] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        measure.second_peak_pct(time, shaper, current)
+    with pytest.raises(MeasurementError, match="never rises"):
+        measure.second_peak_pct(*repeat_record(-0.24, 0.228))
+
+
 # LINEARITY
 
 def test_straight_line():
@@ -179,9 +234,14 @@ def test_linearity_needs_three_distinct_charges():
 
 # ENC
 
+def band(points=281):
+    low, high = measure.NOISE_BAND
+    return np.logspace(np.log10(low), np.log10(high), points)
+
+
 def test_enc_of_a_white_spectrum():
-    frequency = np.linspace(0, 1e6, 101)
-    density = np.full_like(frequency, 10e-9)
+    frequency = band()
+    density = np.full_like(frequency, 10e-6 / np.sqrt(frequency[-1] - frequency[0]))
     time = grid()
     enc = measure.enc_electrons(frequency, density, time, crrc(time, 3e-3), detector(time, 1e-6))
     electrons = 1e-15 / measure.ELECTRON_CHARGE
@@ -190,7 +250,7 @@ def test_enc_of_a_white_spectrum():
 
 
 def test_enc_scales_with_noise_and_gain():
-    frequency = np.logspace(0, 8, 81)
+    frequency = band(81)
     time = grid()
     pulse = (time, crrc(time, 3e-3), detector(time, 1e-6))
     base = measure.enc_electrons(frequency, np.full_like(frequency, 5e-9), *pulse)
@@ -200,9 +260,11 @@ def test_enc_scales_with_noise_and_gain():
 
 
 def test_noise_rms_integrates_the_square():
-    frequency = np.array([0.0, 1e6, 4e6])
-    density = np.array([2e-9, 2e-9, 2e-9])
-    assert measure.noise_rms(frequency, density) == pytest.approx(2e-9 * 2e3, rel=1e-12)
+    frequency = np.array([100.0, 1e6, 1e9])
+    assert measure.noise_rms(frequency, np.full(3, 2e-9)) == pytest.approx(2e-9 * np.sqrt(1e9 - 100), rel=1e-12)
+    density = np.array([0.0, 3e-9, 0.0])
+    expected = np.sqrt(9e-18 * (1e6 - 100) / 2 + 9e-18 * (1e9 - 1e6) / 2)
+    assert measure.noise_rms(frequency, density) == pytest.approx(expected, rel=1e-12)
 
 
 def test_noise_rejects_bad_spectra():
@@ -214,6 +276,44 @@ def test_noise_rejects_bad_spectra():
         measure.noise_rms([1, 3, 2], [1e-9, 1e-9, 1e-9])
     with pytest.raises(MeasurementError, match="does not increase"):
         measure.noise_rms([2, 2, 2], [1e-9, 1e-9, 1e-9])
+
+
+def test_noise_rejects_a_spectrum_that_is_zero_everywhere():
+    frequency = band()
+    with pytest.raises(MeasurementError, match="zero everywhere"):
+        measure.noise_rms(frequency, np.zeros_like(frequency))
+
+
+@pytest.mark.parametrize(
+    "low, high",
+    [(100, 101), (1, 1e9), (100, 1e10), (110, 1e9), (100, 0.95e9), (1e3, 1e8)],
+)
+def test_noise_rejects_a_spectrum_outside_the_band(low, high):
+    frequency = np.logspace(np.log10(low), np.log10(high), 101)
+    with pytest.raises(MeasurementError, match="not the band 100 to 1e[+]09 Hz"):
+        measure.noise_rms(frequency, np.full_like(frequency, 1e-9))
+
+
+def test_noise_band_ends_within_the_tolerance():
+    frequency = band()
+    frequency[0] *= 1 + 0.5 * measure.NOISE_BAND_TOLERANCE
+    frequency[-1] *= 1 - 0.5 * measure.NOISE_BAND_TOLERANCE
+    expected = 1e-9 * np.sqrt(frequency[-1] - frequency[0])
+    assert measure.noise_rms(frequency, np.full_like(frequency, 1e-9)) == pytest.approx(expected, rel=1e-12)
+
+
+def test_noise_deck_asks_for_the_band():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "noise.sp").read_text()
+    lines = [line.split() for line in deck.splitlines() if line.split()[:1] == ["noise"]]
+    assert len(lines) == 1
+    assert [spice_number(field) for field in lines[0][-2:]] == pytest.approx(measure.NOISE_BAND, rel=1e-12)
+
+
+def spice_number(text):
+    scales = {"g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9}
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[gkmun])?", text.lower())
+    assert match, text
+    return float(match.group(1)) * scales.get(match.group(2), 1.0)
 
 
 # DAC

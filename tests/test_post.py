@@ -6,15 +6,20 @@ import numpy as np
 import pytest
 
 from cedra import post
+from cedra.post import LOOP_COLUMNS
 from cedra.waveform import DataError, read_figures
-from test_measure import crrc, detector, grid
+from test_loop import frequencies, poles, responses, two_pole_margin
+from test_measure import crrc, detector, grid, repeat_record
+from test_startup import reference as startup_reference
+from test_startup import settling
+from test_startup import train as startup_train
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def write_wrdata(path, names, columns):
     # Same layout as ngspice's wrdata with wr_singlescale and wr_vecnames
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines = [" " + "".join(f"{name:<15} " for name in names)]
     for row in zip(*columns):
         lines.append(" " + " ".join(f"{value: .8e}" for value in row) + " ")
     path.write_text("\n".join(lines) + "\n")
@@ -115,6 +120,27 @@ def test_linearity(tmp_path, monkeypatch, capsys):
     assert values["peak_mv_80"] == pytest.approx(240.0, rel=1e-5)
 
 
+def test_linearity_names_every_charge_of_the_deck(tmp_path, monkeypatch, capsys):
+    charges = [0.5, 1, 2, 5, 10, 20, 35, 50, 65, 80]
+    for charge in charges:
+        write_pulse(tmp_path / f"linearity_{charge}.txt", 3e-3 * charge, charge * 1e-6, stop=1.5e-6)
+    status, out, err = run("linearity", tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+    values = figures(out)
+    names = ["peak_mv_0p5", "peak_mv_01", "peak_mv_02", "peak_mv_05", "peak_mv_10", "peak_mv_20", "peak_mv_35", "peak_mv_50", "peak_mv_65", "peak_mv_80"]
+    assert list(values) == ["gain_mv_fc", "inl_pct"] + names
+    for name, charge in zip(names, charges):
+        assert values[name] == pytest.approx(3.0 * charge, rel=1e-5)
+    assert values["gain_mv_fc"] == pytest.approx(3.0, rel=1e-5)
+
+
+def test_linearity_refuses_two_records_of_one_charge(tmp_path, monkeypatch, capsys):
+    write_linearity(tmp_path, [(5, 15e-3), (20, 60e-3), (20, 61e-3), (80, 240e-3)])
+    status, out, err = run("linearity", tmp_path, monkeypatch, capsys)
+    assert (status, out) == (1, "")
+    assert "same charge (peak_mv_20)" in err
+
+
 def test_linearity_needs_three_records(tmp_path, monkeypatch, capsys):
     write_linearity(tmp_path, [(5, 15e-3), (80, 240e-3)])
     status, out, err = run("linearity", tmp_path, monkeypatch, capsys)
@@ -140,15 +166,34 @@ def test_linearity_charge_comes_from_the_current(tmp_path, monkeypatch, capsys):
 
 # NOISE
 
+def write_spectrum(path, frequency, density):
+    write_wrdata(path, ["frequency", "onoise_spectrum"], [frequency, density])
+
+
 def test_noise(tmp_path, monkeypatch, capsys):
-    frequency = np.logspace(0, 9, 91)
-    write_wrdata(tmp_path / "noise_spectrum.txt", ["frequency", "onoise_spectrum"], [frequency, np.full_like(frequency, 1e-9)])
+    frequency = np.logspace(2, 9, 281)
+    write_spectrum(tmp_path / "noise_spectrum.txt", frequency, np.full_like(frequency, 1e-9))
     write_pulse(tmp_path / "noise_pulse.txt", 3e-3, 1e-6, stop=1.5e-6)
     status, out, err = run("noise", tmp_path, monkeypatch, capsys)
     assert status == 0, err
     electrons = 1e-15 / 1.602176634e-19
-    expected = 1e-9 * np.sqrt(1e9 - 1) / (3e-3 / electrons)
+    expected = 1e-9 * np.sqrt(1e9 - 100) / (3e-3 / electrons)
     assert figures(out) == {"enc_e": pytest.approx(expected, rel=1e-5)}
+
+
+@pytest.mark.parametrize(
+    "frequency, density, message",
+    [
+        (np.logspace(2, 9, 281), np.zeros(281), "zero everywhere"),
+        (np.linspace(100, 101, 41), np.full(41, 1e-9), "spans 100 to 101 Hz"),
+    ],
+)
+def test_noise_rejects_a_spectrum_that_cannot_give_the_enc(tmp_path, monkeypatch, capsys, frequency, density, message):
+    write_spectrum(tmp_path / "noise_spectrum.txt", frequency, density)
+    write_pulse(tmp_path / "noise_pulse.txt", 3e-3, 1e-6, stop=1.5e-6)
+    status, out, err = run("noise", tmp_path, monkeypatch, capsys)
+    assert (status, out) == (1, "")
+    assert "noise_spectrum.txt" in err and message in err
 
 
 @pytest.mark.parametrize(
@@ -174,6 +219,145 @@ def test_noise_needs_the_pulse(tmp_path, monkeypatch, capsys):
     status, out, err = run("noise", tmp_path, monkeypatch, capsys)
     assert (status, out) == (1, "")
     assert "noise_pulse.txt" in err and "missing" in err
+
+
+# LOOP
+
+def write_loop(path, loop, names=LOOP_COLUMNS):
+    frequency = frequencies()
+    columns = [frequency]
+    for response in responses(loop(frequency)):
+        columns += [response.real, response.imag]
+    write_wrdata(path, names, columns)
+
+
+def write_loops(folder):
+    write_loop(folder / "loop_csa.txt", lambda frequency: poles(frequency, 1000, 1e3, 1e6))
+    write_loop(folder / "loop_shaper.txt", lambda frequency: poles(frequency, 2 * np.sqrt(2), 1e6, 1e6, 1e6))
+
+
+def test_loop(tmp_path, monkeypatch, capsys):
+    write_loops(tmp_path)
+    status, out, err = run("loop", tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+    values = figures(out)
+    margin, crossover = two_pole_margin(1000, 1e3, 1e6)
+    assert list(values) == ["csa_pm_deg", "csa_crossover_hz", "csa_loop_gain_lf", "shaper_pm_deg", "shaper_crossover_hz", "shaper_loop_gain_lf"]
+    assert values["csa_pm_deg"] == pytest.approx(margin, abs=0.05)
+    assert values["csa_crossover_hz"] == pytest.approx(crossover, rel=2e-3)
+    assert values["csa_loop_gain_lf"] == pytest.approx(1000 / np.sqrt(1 + 0.1**2), rel=1e-4)
+    assert values["shaper_pm_deg"] == pytest.approx(45.0, abs=0.05)
+    assert values["shaper_crossover_hz"] == pytest.approx(1e6, rel=2e-3)
+    assert values["shaper_loop_gain_lf"] == pytest.approx(2 * np.sqrt(2), rel=1e-4)
+
+
+@pytest.mark.parametrize(
+    "edit, message",
+    [
+        (lambda path: path.unlink(), "missing"),
+        (lambda path: path.write_text(""), "empty"),
+        (lambda path: write_loop(path, lambda frequency: poles(frequency, 1000, 1e3, 1e6), LOOP_COLUMNS[:1] + LOOP_COLUMNS[5:] + LOOP_COLUMNS[1:5]), "expected frequency voltage_run_voltage_real"),
+        (lambda path: path.write_text(path.read_text().replace(" 1.00000000e+02 ", " nan ", 1)), "not finite"),
+        (lambda path: path.write_text(path.read_text().replace(" 1.00000000e+02 ", " 1.0e+02x ", 1)), "not numeric"),
+        (lambda path: path.write_text(path.read_text() + " Error: no such vector\n"), "has 4 fields, expected 9"),
+        (lambda path: path.write_text("\n".join(line.rsplit(" ", 2)[0] for line in path.read_text().splitlines())), "8 columns"),
+        (lambda path: write_loop(path, lambda frequency: poles(frequency, 0.5, 1e6)), "already below unity"),
+        (lambda path: write_loop(path, lambda frequency: -poles(frequency, 1000, 1e3, 1e6)), "not negative"),
+    ],
+)
+def test_loop_rejects_bad_records(tmp_path, monkeypatch, capsys, edit, message):
+    write_loops(tmp_path)
+    edit(tmp_path / "loop_shaper.txt")
+    status, out, err = run("loop", tmp_path, monkeypatch, capsys)
+    assert (status, out) == (1, "")
+    assert "loop_shaper.txt" in err and message in err
+
+
+# REPEAT
+
+def write_repeat(path, first, second, current=None):
+    time, shaper, both = repeat_record(first, second)
+    write_wrdata(path, ["time", "v(xchannel.sh)", "iin"], [time, shaper, both if current is None else current(time)])
+
+
+@pytest.mark.parametrize("first, second", [(0.24, 0.228), (0.228, 0.24)])
+def test_repeat(tmp_path, monkeypatch, capsys, first, second):
+    write_repeat(tmp_path / "repeat.txt", first, second)
+    status, out, err = run("repeat", tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+    assert figures(out) == {"second_peak_pct": pytest.approx(second / first * 100, rel=1e-5)}
+
+
+@pytest.mark.parametrize(
+    "edit, message",
+    [
+        (lambda path: path.unlink(), "missing"),
+        (lambda path: write_repeat(path, 0.24, 0.228, current=lambda time: detector(time, 80e-6, at=1e-6)), "1 charge in the record"),
+        (lambda path: path.write_text(path.read_text().replace("e-06 ", "e-06 garbage ", 1)), "fields, expected 3"),
+        (lambda path: path.write_text(path.read_text().replace(" time ", " frequency ", 1)), "expected the scale 'time'"),
+    ],
+)
+def test_repeat_rejects_bad_records(tmp_path, monkeypatch, capsys, edit, message):
+    write_repeat(tmp_path / "repeat.txt", 0.24, 0.228)
+    edit(tmp_path / "repeat.txt")
+    status, out, err = run("repeat", tmp_path, monkeypatch, capsys)
+    assert (status, out) == (1, "")
+    assert "repeat.txt" in err and message in err
+
+
+# STARTUP
+
+def write_startup(folder, record=None):
+    names = ["time", "v(xchannel.sh)", "iin"]
+    write_wrdata(folder / "startup_reference.txt", names, startup_reference())
+    write_wrdata(folder / "startup_record.txt", names, record or startup_train(baseline=settling(0.5, 50e-6)))
+
+
+def test_startup(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path)
+    status, out, err = run("startup", tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+    values = figures(out)
+    assert list(values) == ["settle_us", "reference_baseline_v", "reference_peak_mv"]
+    assert values["settle_us"] == pytest.approx(50 * np.log(500), abs=0.2)
+    assert values["reference_baseline_v"] == pytest.approx(1.068, abs=1e-6)
+    assert values["reference_peak_mv"] == pytest.approx(30.0, rel=1e-5)
+
+
+def test_startup_dead_reference_reads_the_record_end(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path)
+    names = ["time", "v(xchannel.sh)", "iin"]
+    write_wrdata(tmp_path / "startup_reference.txt", names, startup_reference(2e-3))
+    status, out, err = run("startup", tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+    assert figures(out)["settle_us"] == pytest.approx(600.0, abs=1e-6)
+
+
+@pytest.mark.parametrize(
+    "name, edit, message",
+    [
+        ("startup_reference.txt", lambda path: path.unlink(), "missing"),
+        ("startup_record.txt", lambda path: path.unlink(), "missing"),
+        ("startup_record.txt", lambda path: path.write_text(path.read_text().replace("e-05 ", "e-05 1.0 ", 1)), "fields, expected 3"),
+        ("startup_record.txt", lambda path: path.write_text(path.read_text().replace(" time ", " ", 1)), "2 columns"),
+        ("startup_reference.txt", lambda path: path.write_text(path.read_text() + " 4.6e-05 nan 0\n"), "not finite"),
+        ("startup_record.txt", lambda path: path.write_text(path.read_text() + " 1.0e-03 1.068 oops\n"), "not numeric"),
+    ],
+)
+def test_startup_rejects_bad_records(tmp_path, monkeypatch, capsys, name, edit, message):
+    write_startup(tmp_path)
+    edit(tmp_path / name)
+    status, out, err = run("startup", tmp_path, monkeypatch, capsys)
+    assert (status, out) == (1, "")
+    assert name in err and message in err
+
+
+def test_startup_without_charges(tmp_path, monkeypatch, capsys):
+    time, shaper, _ = startup_train()
+    write_startup(tmp_path, record=(time, shaper, np.zeros_like(time)))
+    status, out, err = run("startup", tmp_path, monkeypatch, capsys)
+    assert (status, out) == (1, "")
+    assert "record: the detector current has no positive pulse" in err
 
 
 # DAC

@@ -21,23 +21,27 @@ XRg4 gate3 vdd gate vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145
 XCg vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor
 
 * RD HALVES
-XMrd1 x gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.65 l=8 ad=0.7685 as=0.7685 pd=5.88 ps=5.88 $ gate referred to the fixed side; 2.65 um sets Rd Cd = Ri Ci with the coupled gate 20 mV above this one
-XMrd2 x xgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.65 l=8 ad=0.7685 as=0.7685 pd=5.88 ps=5.88 $ gate follows X through Cc
-XCc1 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 1 of Cc, 1.24 pF, about eight times the gate load of Mrd2
-XCc2 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 2 of Cc, 1.24 pF, about eight times the gate load of Mrd2
-XCc3 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 3 of Cc, 1.24 pF, about eight times the gate load of Mrd2
-XCc4 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 4 of Cc, 1.24 pF, about eight times the gate load of Mrd2
-XCc5 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 5 of Cc, 1.24 pF, about eight times the gate load of Mrd2
-XCc6 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 6 of Cc, 1.24 pF, about eight times the gate load of Mrd2
+XMrd1 x gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ gate referred to the fixed side; 2.6 um sets Rd Cd = Ri Ci with the coupled gate 20 mV above this one
+XMrd2 x xgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ gate follows X through Cc
+XCc1 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 1 of Cc, 2.06 pF, so the coupled gate follows 93 % of X against its own gate load and the hold line
+XCc2 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCc3 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCc4 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCc5 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCc6 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCc7 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCc8 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCc9 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCc10 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * COUPLED GATE LEVEL
 * Mrestore ties the coupled gate to the replica. Its gate line sits a diode drop (Mhold at Ihold) above
 * the coupled gate and is carried along by Chold, so when X falls, even below ground at ss, Mrestore passes
-* no more than Ihold, while at rest it is Ut / (2 Ihold), near 13 MOhm, which keeps R Cc near 20 us.
+* no more than Ihold, while at rest it is Ut / (2 Ihold), near 13 MOhm, which keeps R Cc near 30 us.
 * Ihold returns through Mrestore and holds the coupled gate Ut ln 2 above the replica.
 XPhold1 holdsource ifb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series at a tenth of the ifb diode's W/L and at its width, so Ihold is near 1 nA
 XPhold2 hold ifb holdsource vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNhold hold hold xgate vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak inversion at Ihold, matched to Mrestore
-XNrestore replica hold xgate vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNhold hold hold xgate xgate sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak inversion at Ihold, matched to Mrestore; both in a p-well on the coupled gate, so their threshold does not fall with it
+XNrestore replica hold xgate xgate sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XChold1 hold xgate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 1 of Chold, 0.41 pF against about 30 fF on the hold line
 XChold2 hold xgate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 2 of Chold
 
@@ -63,4 +67,5 @@ XCl sh vss sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pF sets the shaper cross
 Cw1 x vss 10f
 Cw2 s vss 10f
 Cw3 gate vss 5f
+Cw4 xgate vss 10f $ wire and the p-well of Mhold and Mrestore
 .ends

@@ -92,3 +92,98 @@ The plan of the channel was reviewed before design by readers who had no part in
      - Breaks the baseline at ss
      - The output-side diode runs at 0.3 of the replica's current per W/L, which lifts that gate by about 0.45 Vov while the pair stays linear, and the pre-shift is lower.
      - Our own row output_gate_level in signoff/cedra.toml holds that gate above 0.05 V at every corner (0.09 V at ss), and make dcop prints its sink's margin.
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was then reviewed by simulation, at the crossings of the specification's ranges, under mismatch, by mutation of the measurements, and device by device for noise. Rows F1 to F16 keep its findings in our terms. Rows marked open stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - F1
+     - After the supply ramp, Rd's coupled gate kept its power-up charge behind the teraohm pseudo-resistor, so a 10 fC charge gave 24 % too little for about a second, and a startup bench that only watched the baseline read a dead shaper as settled.
+     - Breaks the startup row's meaning, gain and peaking after power-up
+     - Mrestore restores the coupled gate to the replica with a current bounded near Ihold (1.1 nA) when X falls and about 13 MOhm at rest. The startup bench compares the baseline and every 10 fC peak through a 2 ms record with an operating-point run in the same deck.
+     - Row startup at five corners. The planted fault shaper_bias_grounded (the shaper's source bias tied to vss) must fail it.
+   * - F2
+     - The coupled gate's level was set by leakage, so 100 fA into it moved the 80 fC peak by 12.6 % at ss (27 % at tt in our own run).
+     - Breaks gain in silicon
+     - As F1. The coupled gate's DC path is near 13 MOhm.
+     - make startup-runs writes doc/startup.md, with 100 fA each way into the coupled gate at tt and ss_rclow.
+   * - F3
+     - ENC at ff_rchigh is above 600 e at code 32, and higher at code 63.
+     - Breaks enc
+     - Open. The trim path's noise is the next work.
+     - Row enc at five corners, listed in signoff/pending with its figure.
+   * - F4
+     - The trim DAC gives 40 to 44 % of the output noise power, and the CSA's NMOS source more than its input device.
+     - Degrades enc margin
+     - Open, with F3.
+     - None yet.
+   * - F5
+     - At ss_rclow and code 0 the gain is 3.458 mV/fC, and the code moves the gain by up to 3.5 %.
+     - Breaks gain at a crossing
+     - Open. ss_rclow is a locked corner now, and rows are judged at code 32 only.
+     - Row gain at five corners. make linearity-codes covers codes 0, 32 and 63 at tt, ss and ff.
+   * - F6
+     - The MIM moves the gain by about 11 % each way, which leaves about 3 % for the code, the transistors and extraction.
+     - Degrades gain margin
+     - Open, with F5, and the gain is re-centred once the core is extracted.
+     - Row gain.
+   * - F7
+     - The CSA cascode leaves saturation at ff with res high, since its gate is a poly drop below V1.
+     - Degrades gain and INL at ff_rchigh
+     - Open, with F3.
+     - make dcop prints csa_m2_margin_v.
+   * - F8
+     - Start-up at ss_rclow took 809 to 1017 us over nine seeds, since the CSA input was pulled above V1 during the ramp and came down through Mf's bounded 1.25 nA.
+     - Breaks startup under mismatch
+     - The bp and bc filter capacitors go to vdd, so the NMOS cascodes hold both outputs low and the PMOS cascodes stay off until the bias current is up. The CSA input reaches V1 from below.
+     - Row startup at five corners, and make startup-runs with nine mismatch samples at ss_rclow (doc/startup.md).
+   * - F9
+     - The linearity bench started at 5 fC, though the row reads 0 to 80 fC.
+     - Breaks the inl row's meaning
+     - Ten charges from 0.5 to 80 fC.
+     - Row inl.
+   * - F10
+     - Phase margins and the settle time were computed in the decks with no known-answer test, and an all-zero or one-hertz spectrum gave a small ENC.
+     - Breaks the checks' honesty
+     - Phase margin, repeat ratio and settle time are computed in cedra/measure.py. A spectrum that is zero or does not span 100 Hz to 1 GHz is refused.
+     - tests/test_loop.py (a two-pole loop of known margin, a two-stage amplifier broken both ways), tests/test_startup.py, tests/test_measure.py.
+   * - F11
+     - The datasheet gave figures that no run had made.
+     - Degrades the datasheet
+     - Every figure in the documents names the run that made it.
+     - Reading.
+   * - F12
+     - The planned Mz-well fault sits in a block that is drawn next, and tying the shared p-well to vss shorts the CSA output.
+     - Breaks the fault plan
+     - The first circuit fault swaps trim bits 1 and 2 at the DAC's switch drivers.
+     - The planted fault dac_bits_swapped, caught by row dac_monotonic.
+   * - F13
+     - A fixed pre-shift cannot serve both ends of the shaper's swing over the corners and codes.
+     - Breaks gain and INL at the crossings
+     - Open, with F3.
+     - None yet.
+   * - F14
+     - Row output_gate_level passes while its sink is in triode, and the dcop bench reads devices by instance name.
+     - Breaks the headroom checks
+     - Open, with F3 and the layout.
+     - None yet.
+   * - F15
+     - One round of work held three architecture changes.
+     - Degrades the schedule
+     - We take start-up and the checks first, then the trim path's noise and headroom, then the layout.
+     - None, a plan item.
+   * - F16
+     - One Ci unit left out raises the gain by only 14.7 %, so that fault is caught at two corners only.
+     - Weakens the fault
+     - The Ci fault will paste Ci's unit lines twice, which brings the gain to about 0.68 of nominal at every corner and moves the model's gain parameter.
+     - Open, comes with the model.

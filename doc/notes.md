@@ -16,8 +16,21 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Coupled gate of Ri at the replica level.** A first repair held the moving half's gate at the replica level through a coupling capacitor. The pair then has no linear DC path for the pre-shift current and saturated, and the output fell to 0.09 V at every corner. We returned to the diode follower above.
 - **Slow output-side follower.** A 20/8 um diode at 0.5 uA had a 130 ns time constant, so Ri's moving half lagged the pulse and the peaking time rose to 340 ns. The diode is now 5/2 um at 1 uA.
 - **Weak coupling to Rd's moving half.** A 206 fF coupling capacitor against 140 fF of gate load passed only 60 % of X's swing. Cc is now 1.24 pF.
-- **Bleeder on Rd's coupled gate.** We tried a bounded bleeder built like Mf to bring the coupled gate to its level within 0.3 ms of power-up. Its bound holds only when the coupled gate rises, so it discharged the gate during every pulse and the INL at typical rose to 2.1 %. The teraohm pseudo-resistor stays, and the coupled gate settles over about a second after power-up. The benches start from the operating point, so none of them sees this. It stays open in signoff/pending.
+- **Bleeder on Rd's coupled gate.** We tried a bounded bleeder built like Mf to bring the coupled gate to its level within 0.3 ms of power-up. Its bound held only when the coupled gate rose, so it discharged the gate during every pulse and the INL at typical rose to 2.1 %. The repair that stands is in the start-up section below.
 - **Noise far above the plan.** The first channel gave 1010 e at typical. The reference diodes' noise was copied with gain into the amplifiers' sources, the DAC's fixed source ran in weak inversion with full shot noise, and the flicker noise of the 2 uA sinks moved Ri, which carries the pre-shift current. We low-passed every bias line near 20 kHz, moved the fixed source to strong-inversion lvt devices with a filtered gate line, enlarged the sinks to 16/8 um, raised the shaper load to 6 pF and lowered the pre-shift. The ENC is now 496 e at typical and 554 e at ff.
+
+## Start-up and the coupled gate
+
+Figures in this section come from `signoff sim` runs of the schematic at the corner named, with the startup bench that compares the channel after a supply ramp with its operating point.
+
+- **Coupled gate held its power-up charge.** After the 10 us supply ramp, Rd's coupled gate sat at the level of X (0.91 V at ss_rclow, against 0.12 V from the operating point), because its only DC path was the teraohm pseudo-resistor. Mrd2 was off and Rd doubled, which the review of the first cut measured as a 10 fC peak 24 % low for about a second. The same path made the gate a leakage integrator: 100 fA into it lowered the 80 fC peak at tt from 239 to 175 mV. The coupled gate is now restored to the replica through Mrestore, a MOS whose gate line rides a diode drop above the coupled gate, so it passes at most Ihold (1.1 nA) when X falls and is near 13 MOhm at rest. 100 fA now moves the peak by under 0.001 % (doc/startup.md).
+- **Current sink on the coupled gate.** A first repair held the coupled gate with a PMOS diode follower on X and an NMOS sink. At ss that gate rests near 0.1 V and falls to about -0.12 V on 80 fC, where the sink's channel reversed and clamped it. The INL rose to 3.0 % at ss and 4.0 % at ss_rclow, and the ss gain fell to 2.48 mV/fC. Its 28 nA also left X, which put X 4 mV below the CSA input, so Mz and Mf saw different Vds in the slow recovery and the return at 3 us rose from 0.07 to 0.26 % at tt. Nothing on the coupled gate now sinks or sources more than Ihold, and no DC current crosses Rd.
+- **Coupled gate 20 mV high.** Ihold returns through Mrestore, which holds the coupled gate Ut ln 2 above the replica, so Rd rose and the gain at tt fell from 3.005 to 2.942 mV/fC, with the peaking time at 269 ns. Both Rd halves are now 2.65 um wide, and the 80 fC pulse at tt peaks at 240.7 mV after 263 ns.
+- **Copy current six times high.** Eight 0.5/4 um PMOS in series, meant to copy the 10 nA ifb diode (2/4 um) at 0.31 nA, gave 2.1 nA, because the narrow devices have a lower threshold and the copy runs in weak inversion. Ihold now comes from two 2/20 um devices at the diode's width and is 1.08 to 1.10 nA at the five corners.
+- **CSA input pulled above V1 during the ramp.** The bp filter capacitor went to vss, so bp started at 0 V and the PMOS cascodes conducted while the NMOS source bias was still low. The CSA output rose to 1.6 V, pulled the input to 1.25 V through Mf's fast direction, and the input then came down through the bounded 1.25 nA. Start-up at ss_rclow took 926 us. The bp capacitor now goes to vdd. At ff the output still floated up while both cascodes were off and lifted the input to 1.69 V (V1 is 1.55 V), so the bc capacitor goes to vdd as well. The input now peaks at 1.13 V at ff and reaches V1 from below.
+- **PMOS gate capacitors near depletion.** With 0.6 to 0.9 V across it, the 40/20 um PMOS capacitor on bp gives 1.8 to 2.7 pF, not the 6.9 pF of the NMOS one it replaced. The line only sets a cascode gate, and bp's share of the output noise power stays near 0.03 %.
+- **Slow bias lines at ff.** bp and the DAC's gate line start at vdd and come down through lvt NMOS filter resistors whose gates sit at vdd, so each starts near cut-off. At ff the baseline is last more than 1 mV off after about 627 us, against 335 us at tt. That is inside the 1000 us limit, and we left the filters as they are.
+- **Startup bench read a dead shaper as settled.** With the shaper's source bias tied to vss, the channel from its operating point is as dead as after the ramp, so the comparison alone found both equal within 0.2 %. The bench now refuses to call a channel settled whose operating point gives a 10 fC peak under 15 mV, half the nominal, and that copy reads 2000 us, the end of its record.
 
 ## Kit and simulator
 

@@ -40,9 +40,9 @@ XCc10 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Ihold returns through Mrestore and holds the coupled gate Ut ln 2 above the replica.
 XPhold1 holdsource ifb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series at a tenth of the ifb diode's W/L and at its width, so Ihold is near 1 nA
 XPhold2 hold ifb holdsource vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNhold hold hold xgate xgate sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak inversion at Ihold, matched to Mrestore; both in a p-well on the coupled gate, so their threshold does not fall with it
-XNrestore replica hold xgate xgate sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XChold1 hold xgate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 1 of Chold, 0.41 pF against about 30 fF on the hold line
+XNhold hold hold xgate xgate sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at Ihold, 16 um2 so that its mismatch with Mrestore moves Rd by under 0.5 %; both in a p-well on the coupled gate, so their threshold does not fall with it
+XNrestore replica hold xgate xgate sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XChold1 hold xgate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 1 of Chold, 0.41 pF, beside the gate-to-well capacitance of both devices
 XChold2 hold xgate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 2 of Chold
 
 * RI HALVES

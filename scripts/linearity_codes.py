@@ -6,16 +6,9 @@ from cedra.waveform import DataError, read_figures
 
 FOLDER = Path("build/linearity_codes")
 CODES = (0, 32, 63)
-CORNERS = ("tt", "ss", "ff")
-CONFIG = """include = "signoff/cedra.limits.toml"
+CORNERS = ("tt", "ss", "ff", "ss_rclow", "ff_rchigh")
+CONFIG = """include = "signoff/cedra.toml"
 name = "linearity-codes"
-
-[library]
-cells = ["cedra_amp", "cedra_fb", "cedra_shnet", "cedra_disc", "cedra_dac", "cedra_bias"]
-schematic = "cells/{cell}.spice"
-
-[spice]
-include = ["$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
 """
 
 

@@ -187,3 +187,63 @@ The first transistor cut was then reviewed by simulation, at the crossings of th
      - Weakens the fault
      - The Ci fault will paste Ci's unit lines twice, which brings the gain to about 0.68 of nominal at every corner and moves the model's gain parameter.
      - Open, comes with the model.
+
+Review of the start-up repair
+-----------------------------
+
+The repair of F1, F2 and F8 changed the linearisation's DC path and the start-up order, so two readers with no part in it broke it in turn. The first took a PMOS follower on X with a current sink on the coupled gate (rows G1 to G5). The second took the design that replaced it, with Mrestore and Mhold (rows H1 to H4). Both worked cases by hand and by schematic runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - G1
+     - At ss the coupled gate rests near 0.1 V and falls to about -0.12 V on 80 fC, where the follower's NMOS sink reversed and clamped it. INL 3.0 % at ss and 4.0 % at ss_rclow, gain 2.48 mV/fC at ss.
+     - Breaks gain and INL at ss
+     - The follower was dropped. Mrestore, whose gate line rides a diode drop above the coupled gate, passes at most Ihold when it falls.
+     - Rows gain and inl at five corners.
+   * - G2
+     - The follower's 28 nA left X, which put X 4 mV below the CSA input, so Mz and Mf saw different Vds and small pulses left a tail of 1.4 % at 3 us at tt.
+     - Degrades a margin
+     - No DC current crosses Rd now. make dcop prints X against S (x_offset_mv).
+     - Row baseline_return, and make dcop (doc/operating_point.md).
+   * - G3
+     - At ff the CSA output floated up while both cascodes were off and lifted the CSA input to 1.70 V, above V1, so start-up still went through Mf's bounded direction.
+     - Degrades the startup margin
+     - The bc filter capacitor also goes to vdd, so the NMOS cascodes hold the output low from the start. The input now peaks at 1.13 V at ff and reaches V1 from below. The last 300 us at ff are bp and the DAC's gate line coming down through filters that start near cut-off.
+     - Row startup at five corners.
+   * - G4
+     - The PMOS capacitor on bp gives 1.8 to 2.7 pF, not 6.9 pF.
+     - Cosmetic
+     - The comment gives the real value. bp only sets a cascode gate.
+     - Reading.
+   * - G5
+     - The follower's Vsg did not match the replica's, by 6 to 12 mV.
+     - Cosmetic
+     - Gone with the follower.
+     - None.
+   * - H1
+     - At ss_rclow and code 63 the INL read 2.12 %, against 1.93 % before the repair, because Mrestore's threshold fell with the coupled gate and the added load cut the coupling from 0.93 to 0.915.
+     - Breaks the INL row at code 63
+     - Mhold and Mrestore sit in a p-well on the coupled gate, and Cc is ten units. The INL there is now 1.88 % (1.58 % at code 0).
+     - make linearity-codes at five corners (doc/linearity_codes.md). The row at codes 0 and 63 is listed as trim-codes in signoff/pending.
+   * - H2
+     - At ss_rclow and code 0 the gain is 3.53 mV/fC against 3.45. The spread over corners and codes is wider than the window, which is F13.
+     - Breaks the gain row at code 0
+     - Open, with F13.
+     - make linearity-codes, and trim-codes in signoff/pending.
+   * - H3
+     - At ff_rchigh and code 63 the ENC is 635 e against 600 e. The restore adds 0.1 % of the output noise power.
+     - Breaks the ENC row at code 63
+     - Open, with F3 and F4.
+     - trim-codes in signoff/pending.
+   * - H4
+     - doc/crossings.md came from an earlier netlist.
+     - Cosmetic
+     - make crossings was run again on the cells as they stand.
+     - doc/crossings.md.

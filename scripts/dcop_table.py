@@ -9,8 +9,10 @@ CASES = [
     ("tt 1.8 V 27 C", "tt", []),
     ("ss 1.62 V 0 C", "ss", []),
     ("ff 1.98 V 70 C", "ff", []),
-    ("ff 1.62 V 70 C", "ff", ["--at", "vdd=1.62", "--at", "temp=70"]),
+    ("ss_rclow", "ss_rclow", []),
+    ("ff_rchigh", "ff_rchigh", []),
     ("ss 1.62 V 70 C", "ss", ["--at", "vdd=1.62", "--at", "temp=70"]),
+    ("ff 1.98 V 0 C", "ff", ["--at", "vdd=1.98", "--at", "temp=0"]),
 ]
 
 

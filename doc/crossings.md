@@ -17,11 +17,11 @@ Every row is met at every crossing.
 
 | Row | Bench | Limit | Unit | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|---|---|---|
-| csa_phase_margin | loop | at least 60 | deg | 99.153 met | 98.968 met | 106.92 met |
-| shaper_phase_margin | loop | at least 60 | deg | 94.372 met | 95.586 met | 94.658 met |
-| peaking | pulse | 150 to 350 | ns | 251.09 met | 283.04 met | 265.09 met |
-| baseline_return | pulse | at most 1 | % | 0.31561 met | 0.24917 met | 0.31926 met |
-| output_gate_level | dcop | at least 0.05 | V | 0.74792 met | 0.30883 met | 0.5936 met |
+| csa_phase_margin | loop | at least 60 | deg | 99.417 met | 99.145 met | 107.22 met |
+| shaper_phase_margin | loop | at least 60 | deg | 94.227 met | 95.233 met | 94.284 met |
+| peaking | pulse | 150 to 350 | ns | 253.09 met | 280.6 met | 264.8 met |
+| baseline_return | pulse | at most 1 | % | 0.1058 met | 0.11756 met | 0.12345 met |
+| output_gate_level | dcop | at least 0.05 | V | 0.73974 met | 0.2999 met | 0.58448 met |
 | function_tt | function | at most 0 |  | 0 met | 0 met | 0 met |
 | function | function | at most 0 |  | 0 met | 0 met | 0 met |
 
@@ -29,20 +29,20 @@ Every row is met at every crossing.
 
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
-| csa_pm_deg | 99.153 | 98.968 | 106.92 |
-| csa_crossover_hz | 1.4608e+07 | 1.3352e+07 | 1.0538e+07 |
-| csa_loop_gain_lf | 252.78 | 255.91 | 82.719 |
-| shaper_pm_deg | 94.372 | 95.586 | 94.658 |
-| shaper_crossover_hz | 5.608e+06 | 5.0892e+06 | 4.9036e+06 |
-| shaper_loop_gain_lf | 213.73 | 213.28 | 134.44 |
+| csa_pm_deg | 99.417 | 99.145 | 107.22 |
+| csa_crossover_hz | 1.5375e+07 | 1.4188e+07 | 1.1258e+07 |
+| csa_loop_gain_lf | 261.3 | 260.95 | 83.57 |
+| shaper_pm_deg | 94.227 | 95.233 | 94.284 |
+| shaper_crossover_hz | 5.3119e+06 | 4.7844e+06 | 4.6186e+06 |
+| shaper_loop_gain_lf | 221.82 | 215.53 | 139.58 |
 
 ## Shaper pulse, bench pulse
 
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
-| peaking_ns | 251.09 | 283.04 | 265.09 |
-| return_pct | 0.31561 | 0.24917 | 0.31926 |
-| peak_mv | 237.81 | 236.14 | 255.18 |
+| peaking_ns | 253.09 | 280.6 | 264.8 |
+| return_pct | 0.1058 | 0.11756 | 0.12345 |
+| peak_mv | 238.76 | 239.08 | 256.11 |
 
 ## Discriminator, bench disc
 
@@ -94,44 +94,46 @@ Every row is met at every crossing.
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
 | v1_csa_v | 1.4385 | 1.0298 | 1.1928 |
-| v1_shaper_v | 1.4377 | 1.0288 | 1.1925 |
+| v1_shaper_v | 1.4378 | 1.0289 | 1.1926 |
 | lvl_v | 1.4381 | 1.0305 | 1.1917 |
-| baseline_v | 1.2798 | 0.88249 | 1.0101 |
-| feedback_gate_line_v | 1.76 | 1.3227 | 1.4401 |
-| resistor_gate_line_v | 0.78817 | 0.32878 | 0.64341 |
-| output_gate_line_v | 0.74792 | 0.30883 | 0.5936 |
-| coupled_gate_v | 0.77998 | 0.31746 | 0.63507 |
-| coupled_gate_offset_mv | -4.2546 | -7.2198 | -3.7978 |
-| preshift_v | 0.15787 | 0.1463 | 0.18237 |
-| v1_difference_mv | -0.81232 | -1.0549 | -0.32166 |
-| csa_m1_margin_v | 0.14598 | 0.12187 | 0.095176 |
-| csa_m2_margin_v | 0.15413 | 0.20388 | 0.033758 |
-| csa_m3_margin_v | 0.92232 | 0.33614 | 0.57747 |
+| baseline_v | 1.2716 | 0.87351 | 1.001 |
+| feedback_gate_line_v | 1.76 | 1.3227 | 1.4402 |
+| resistor_gate_line_v | 0.78826 | 0.32889 | 0.64352 |
+| output_gate_line_v | 0.73974 | 0.2999 | 0.58448 |
+| coupled_gate_v | 0.8056 | 0.34963 | 0.66416 |
+| coupled_gate_offset_mv | 17.308 | 20.714 | 20.625 |
+| x_offset_mv | 0.039121 | 0.030475 | 0.010961 |
+| hold_line_v | 1.1945 | 0.68972 | 0.96821 |
+| hold_current_na | 1.0613 | 1.1228 | 1.0976 |
+| preshift_v | 0.16617 | 0.15536 | 0.19162 |
+| v1_difference_mv | -0.74031 | -0.97451 | -0.22556 |
+| csa_m1_margin_v | 0.14599 | 0.12187 | 0.09518 |
+| csa_m2_margin_v | 0.15413 | 0.20388 | 0.033753 |
+| csa_m3_margin_v | 0.92233 | 0.33614 | 0.57747 |
 | csa_m4_margin_v | 0.11526 | 0.17463 | 0.12316 |
-| shaper_m1_margin_v | 0.15288 | 0.12694 | 0.10919 |
-| shaper_m2_margin_v | 0.31053 | 0.34934 | 0.21277 |
-| shaper_m3_margin_v | 0.76427 | 0.18935 | 0.39554 |
-| shaper_m4_margin_v | 0.11412 | 0.17278 | 0.12144 |
+| shaper_m1_margin_v | 0.15333 | 0.12739 | 0.10978 |
+| shaper_m2_margin_v | 0.31862 | 0.35818 | 0.22179 |
+| shaper_m3_margin_v | 0.75608 | 0.18041 | 0.38643 |
+| shaper_m4_margin_v | 0.11406 | 0.17263 | 0.12134 |
 | feedback_mirror_margin_v | 0.17539 | 0.24283 | 0.12578 |
-| replica_sink_margin_v | 0.70153 | 0.21958 | 0.53634 |
-| output_diode_sink_margin_v | 0.66114 | 0.19977 | 0.48638 |
-| follower_sink_margin_v | 0.65128 | 0.16282 | 0.47981 |
+| replica_sink_margin_v | 0.70161 | 0.21968 | 0.53645 |
+| output_diode_sink_margin_v | 0.65295 | 0.19084 | 0.47725 |
 | bias_pmos_mirror_margin_v | 1.1986 | 0.81559 | 0.86594 |
-| bias_level_sink_margin_v | 1.1403 | 0.65449 | 0.83079 |
+| bias_level_sink_margin_v | 1.1403 | 0.65451 | 0.83081 |
 | bias_cascode_sink_margin_v | 0.90291 | 0.42803 | 0.62547 |
-| rd_kohm | 151.4 | 165.16 | 175.63 |
-| ri_kohm | 316.87 | 361.17 | 357.97 |
+| rd_kohm | 146.35 | 160.95 | 169.61 |
+| ri_kohm | 314.33 | 360.19 | 355.32 |
 | csa_down_room_v | 0.63827 | 0.11147 | 0.30132 |
-| shaper_up_room_v | 0.14385 | 0.15672 | 0.0024012 |
+| shaper_up_room_v | 0.15239 | 0.16601 | 0.011998 |
 
 ## Channel hit decisions, bench function
 
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
-| baseline_v | 1.2798 | 0.88249 | 1.0101 |
-| hit0 | 2.7063e-06 | 5.7989e-06 | 7.3356e-05 |
-| hit1 | 5.5612e-06 | 1.4199e-05 | 0.00013099 |
-| hit2 | 1.9814 | 1.6261 | 1.6204 |
-| hit3 | 1.9868 | 1.6451 | 1.6333 |
-| hit4 | 2.0412 | 1.6555 | 1.6771 |
+| baseline_v | 1.2716 | 0.87351 | 1.001 |
+| hit0 | 2.7128e-06 | 5.826e-06 | 7.3382e-05 |
+| hit1 | 5.5881e-06 | 1.4552e-05 | 0.00013128 |
+| hit2 | 1.9815 | 1.6261 | 1.6207 |
+| hit3 | 1.9926 | 1.6606 | 1.6262 |
+| hit4 | 2.0399 | 1.6789 | 1.6495 |
 | errors | 0 | 0 | 0 |

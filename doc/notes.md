@@ -25,7 +25,8 @@ Figures in this section come from `signoff sim` runs of the schematic at the cor
 
 - **Coupled gate held its power-up charge.** After the 10 us supply ramp, Rd's coupled gate sat at the level of X (0.91 V at ss_rclow, against 0.12 V from the operating point), because its only DC path was the teraohm pseudo-resistor. Mrd2 was off and Rd doubled, which the review of the first cut measured as a 10 fC peak 24 % low for about a second. The same path made the gate a leakage integrator: 100 fA into it lowered the 80 fC peak at tt from 239 to 175 mV. The coupled gate is now restored to the replica through Mrestore, a MOS whose gate line rides a diode drop above the coupled gate, so it passes at most Ihold (1.1 nA) when X falls and is near 13 MOhm at rest. 100 fA now moves the peak by under 0.001 % (doc/startup.md).
 - **Current sink on the coupled gate.** A first repair held the coupled gate with a PMOS diode follower on X and an NMOS sink. At ss that gate rests near 0.1 V and falls to about -0.12 V on 80 fC, where the sink's channel reversed and clamped it. The INL rose to 3.0 % at ss and 4.0 % at ss_rclow, and the ss gain fell to 2.48 mV/fC. Its 28 nA also left X, which put X 4 mV below the CSA input, so Mz and Mf saw different Vds in the slow recovery and the return at 3 us rose from 0.07 to 0.26 % at tt. Nothing on the coupled gate now sinks or sources more than Ihold, and no DC current crosses Rd.
-- **Coupled gate 20 mV high.** Ihold returns through Mrestore, which holds the coupled gate Ut ln 2 above the replica, so Rd rose and the gain at tt fell from 3.005 to 2.942 mV/fC, with the peaking time at 269 ns. Both Rd halves are now 2.65 um wide, and the 80 fC pulse at tt peaks at 240.7 mV after 263 ns.
+- **Coupled gate 20 mV high.** Ihold returns through Mrestore, which holds the coupled gate Ut ln 2 above the replica, so Rd rose and the gain at tt fell from 3.005 to 2.942 mV/fC, with the peaking time at 269 ns. Both Rd halves are now 2.6 um wide, and the 80 fC pulse at tt peaks at 239.7 mV after 263 ns, against 239.2 mV and 263 ns in the first cut.
+- **Restore threshold fell with the coupled gate.** With Mhold and Mrestore on the substrate, their threshold fell as the coupled gate went below ground on 80 fC, so about 2 fC flowed into it in the first microsecond, and the added load cut the coupling to X from 0.93 to 0.915. The INL at ss_rclow and code 63 rose from 1.93 to 2.12 %. Both devices now sit in a p-well on the coupled gate, Cc is ten units, and that INL is 1.83 % (doc/linearity_codes.md).
 - **Copy current six times high.** Eight 0.5/4 um PMOS in series, meant to copy the 10 nA ifb diode (2/4 um) at 0.31 nA, gave 2.1 nA, because the narrow devices have a lower threshold and the copy runs in weak inversion. Ihold now comes from two 2/20 um devices at the diode's width and is 1.08 to 1.10 nA at the five corners.
 - **CSA input pulled above V1 during the ramp.** The bp filter capacitor went to vss, so bp started at 0 V and the PMOS cascodes conducted while the NMOS source bias was still low. The CSA output rose to 1.6 V, pulled the input to 1.25 V through Mf's fast direction, and the input then came down through the bounded 1.25 nA. Start-up at ss_rclow took 926 us. The bp capacitor now goes to vdd. At ff the output still floated up while both cascodes were off and lifted the input to 1.69 V (V1 is 1.55 V), so the bc capacitor goes to vdd as well. The input now peaks at 1.13 V at ff and reaches V1 from below.
 - **PMOS gate capacitors near depletion.** With 0.6 to 0.9 V across it, the 40/20 um PMOS capacitor on bp gives 1.8 to 2.7 pF, not the 6.9 pF of the NMOS one it replaced. The line only sets a cascode gate, and bp's share of the output noise power stays near 0.03 %.

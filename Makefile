@@ -2,7 +2,7 @@ CONFIG = signoff/cedra.toml
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup channel test signoff dcop linearity-codes crossings startup-runs clean
+.PHONY: setup channel test signoff dcop noise-table crossings startup-runs clean
 
 # SETUP
 setup:
@@ -10,7 +10,7 @@ setup:
 
 # MAIN JOB
 channel: setup
-	signoff sim $(CONFIG) function pulse linearity noise loop power dac --corner tt --samples 0 --out build/channel
+	$(PYTHON) scripts/channel.py
 	$(PYTHON) scripts/plot_pulses.py build/channel/spec/linearity/tt doc/pulse.png
 
 # TESTS
@@ -25,9 +25,9 @@ signoff: setup
 dcop: setup
 	$(PYTHON) scripts/dcop_table.py doc/operating_point.md
 
-# LINEARITY AT THE TRIM ENDS
-linearity-codes: setup
-	$(PYTHON) scripts/linearity_codes.py doc/linearity_codes.md
+# NOISE BY BLOCK AND DEVICE
+noise-table: setup
+	$(PYTHON) scripts/noise_table.py doc/noise.md
 
 # CROSSINGS OUTSIDE THE LOCKED CORNERS
 crossings: setup

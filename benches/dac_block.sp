@@ -8,12 +8,12 @@ Vdd vdd 0 {vdd}
 Iidac 0 idac 100n
 Ridac idac 0 1g
 
-* SUMMING NODE
-* The 0 V source reads the current that leaves the cell at s, and every span is referred to 340 kOhm from it.
-* Here s sits 0.16 to 0.24 V above V1, where the shaper would hold it at V1, so the fixed source has less headroom than in the channel.
-Vbaseline v1 0 {vdd-0.52}
-Xload v1 load 0 sky130_fd_pr__res_high_po w=1 l=1045 ; 340 kOhm at tt
-Vsense s load 0
+* LIFT AND SHAPER OUTPUT
+* LIFT is held at V1 and SH one pre-shift below it, as the shaper holds them. The 0 V sources read the
+* current that the cell drives into LIFT, which the channel passes through Rlift, and every span is
+* referred to 25 kOhm from it.
+Vlift lift 0 {vdd-0.55}
+Vshaper sh 0 {vdd-0.9}
 
 * TRIM CODE
 * The code is static and every run starts from its own operating point, so the drivers need no edges.
@@ -30,16 +30,16 @@ Rtrim3 code3 trim3 1k
 Rtrim4 code4 trim4 1k
 Rtrim5 code5 trim5 1k
 
-Xdac s trim0 trim1 trim2 trim3 trim4 trim5 idac vdd 0 cedra_dac
+Xdac lift sh trim0 trim1 trim2 trim3 trim4 trim5 idac vdd 0 cedra_dac
 
 .control
-save vdd vsense#branch vdd#branch
+save vdd vlift#branch vdd#branch
 op
 let supply_level = v(vdd)
 set high = "$&supply_level"
 destroy
 setplot const
-let pulled = vector(64)
+let delivered = vector(64)
 let supply = vector(64)
 
 * SWEEP CODES
@@ -56,7 +56,7 @@ while code < 64
   end
   tran 20n 1u
   let last = length(time) - 1
-  let const.pulled[code] = -vsense#branch[last]
+  let const.delivered[code] = vlift#branch[last]
   let const.supply[code] = -vdd#branch[last]
   destroy
   setplot const
@@ -64,13 +64,13 @@ while code < 64
 end
 
 * FIGURES
-let lsb = abs(pulled[63] - pulled[0]) / 63
-let steps = pulled[1,63] - pulled[0,62]
+let lsb = abs(delivered[63] - delivered[0]) / 63
+let steps = delivered[1,63] - delivered[0,62]
 let lsb_na = lsb * 1e9
-let span_down_mv = (pulled[32] - pulled[0]) * 340e3 * 1e3
-let span_up_mv = (pulled[63] - pulled[32]) * 340e3 * 1e3
-let step_min_lsb = vecmin(steps) / lsb
-let fixed_ua = -pulled[0] * 1e6
+let span_down_mv = (delivered[0] - delivered[32]) * 25e3 * 1e3
+let span_up_mv = (delivered[32] - delivered[63]) * 25e3 * 1e3
+let step_min_lsb = -vecmax(steps) / lsb
+let fixed_ua = delivered[63] * 1e6
 let current_ua = vecmax(supply) * 1e6
 echo "lsb_na = $&lsb_na"
 echo "span_down_mv = $&span_down_mv"

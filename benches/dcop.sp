@@ -1,74 +1,124 @@
-CEDRA dcop: operating point and headroom of the channel
+CEDRA dcop: operating point and headroom of the channel at trim codes 0, 32 and 63
 Vdd vdd 0 {vdd}
 .include benches/channel.inc
 
 .control
-op
 
-* LEVELS
-echo "v1_csa_v = $&v(in)"
-echo "v1_shaper_v = $&v(xchannel.s)"
-echo "lvl_v = $&v(xchannel.lvl)"
-echo "baseline_v = $&v(xchannel.sh)"
-echo "feedback_gate_line_v = $&v(xchannel.xcsa.xfb.line)"
-echo "resistor_gate_line_v = $&v(xchannel.xshaper.xnet.gate)"
-echo "output_gate_line_v = $&v(xchannel.xshaper.xnet.shgate)"
-echo "coupled_gate_v = $&v(xchannel.xshaper.xnet.xgate)"
-let offset = 1000 * (v(xchannel.xshaper.xnet.xgate) - v(xchannel.x) - v(xchannel.xshaper.xnet.gate) + v(xchannel.s))
-echo "coupled_gate_offset_mv = $&offset"
-let offset = 1000 * (v(xchannel.x) - v(xchannel.s))
-echo "x_offset_mv = $&offset"
-echo "hold_line_v = $&v(xchannel.xshaper.xnet.hold)"
-let hold = 1e9 * @m.xchannel.xshaper.xnet.xnhold.msky130_fd_pr__nfet_01v8[id]
-echo "hold_current_na = $&hold"
-let preshift = v(xchannel.s) - v(xchannel.sh)
-echo "preshift_v = $&preshift"
-let offset = 1000 * (v(xchannel.s) - v(in))
-echo "v1_difference_mv = $&offset"
+* NODES AND DEVICES
+* Each line pairs a figure with the node or the device that it reads.
+set levels = ( v1_csa_v in )
+set levels = ( $levels v1_shaper_v xchannel.s )
+set levels = ( $levels x_v xchannel.x )
+set levels = ( $levels lvl_v xchannel.lvl )
+set levels = ( $levels baseline_v xchannel.sh )
+set levels = ( $levels lift_v xchannel.lift )
+set levels = ( $levels feedback_gate_line_v xchannel.xcsa.xfb.line )
+set levels = ( $levels resistor_gate_line_v xchannel.xshaper.xnet.gate )
+set levels = ( $levels output_gate_line_v xchannel.xshaper.xnet.shgate )
+set levels = ( $levels coupled_gate_v xchannel.xshaper.xnet.xgate )
+set levels = ( $levels hold_line_v xchannel.xshaper.xnet.hold )
+set margins = ( csa_m1_margin_v m.xchannel.xcsa.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt )
+set margins = ( $margins csa_m2_margin_v m.xchannel.xcsa.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt )
+set margins = ( $margins csa_m3_margin_v m.xchannel.xcsa.xamp.xm3.msky130_fd_pr__nfet_01v8 )
+set margins = ( $margins csa_m4_margin_v m.xchannel.xcsa.xamp.xm4.msky130_fd_pr__nfet_01v8 )
+set margins = ( $margins shaper_m1_margin_v m.xchannel.xshaper.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt )
+set margins = ( $margins shaper_m2_margin_v m.xchannel.xshaper.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt )
+set margins = ( $margins shaper_m3_margin_v m.xchannel.xshaper.xamp.xm3.msky130_fd_pr__nfet_01v8 )
+set margins = ( $margins shaper_m4_margin_v m.xchannel.xshaper.xamp.xm4.msky130_fd_pr__nfet_01v8 )
+set margins = ( $margins csa_bleed_margin_v m.xchannel.xcsa.xamp.xmb.msky130_fd_pr__nfet_01v8_lvt )
+set margins = ( $margins shaper_bleed_margin_v m.xchannel.xshaper.xamp.xmb.msky130_fd_pr__nfet_01v8_lvt )
+set margins = ( $margins feedback_mirror_margin_v m.xchannel.xcsa.xfb.xmp.msky130_fd_pr__pfet_01v8 )
+set margins = ( $margins replica_sink_margin_v m.xchannel.xshaper.xnet.xnrep.msky130_fd_pr__nfet_01v8 )
+set margins = ( $margins output_diode_sink_margin_v m.xchannel.xshaper.xnet.xndio.msky130_fd_pr__nfet_01v8 )
+set margins = ( $margins preshift_source_margin_v m.xchannel.xdac.xpreshift_source.msky130_fd_pr__pfet_01v8_lvt )
+set margins = ( $margins preshift_return_margin_v m.xchannel.xdac.xpreshift_return.msky130_fd_pr__nfet_01v8 )
+set margins = ( $margins scale_source_margin_v m.xchannel.xdac.xscale_source.msky130_fd_pr__pfet_01v8 )
+set margins = ( $margins dac_sink_margin_v m.xchannel.xdac.xsink5_1.msky130_fd_pr__nfet_01v8 )
+set margins = ( $margins diode_feed_margin_v m.xchannel.xshaper.xnet.xplift.msky130_fd_pr__pfet_01v8 )
+set margins = ( $margins bias_pmos_mirror_margin_v m.xchannel.xbias.xmp2.msky130_fd_pr__pfet_01v8 )
+set margins = ( $margins bias_level_sink_margin_v m.xchannel.xbias.xmn5.msky130_fd_pr__nfet_01v8 )
+set margins = ( $margins bias_level_copy_sink_margin_v m.xchannel.xbias.xmn4.msky130_fd_pr__nfet_01v8 )
+set margins = ( $margins bias_cascode_sink_margin_v m.xchannel.xbias.xmn8.msky130_fd_pr__nfet_01v8 )
+set margins = ( $margins bleed_feed_sink_margin_v m.xchannel.xbias.xmn9.msky130_fd_pr__nfet_01v8 )
+set hold_device = m.xchannel.xshaper.xnet.xnhold.msky130_fd_pr__nfet_01v8
+set rd_fixed = m.xchannel.xshaper.xnet.xmrd1.msky130_fd_pr__pfet_01v8_lvt
+set rd_follower = m.xchannel.xshaper.xnet.xmrd2.msky130_fd_pr__pfet_01v8_lvt
+set ri_fixed = m.xchannel.xshaper.xnet.xmri1.msky130_fd_pr__pfet_01v8_lvt
+set ri_follower = m.xchannel.xshaper.xnet.xmri2.msky130_fd_pr__pfet_01v8_lvt
 
-* SATURATION MARGIN, |VDS| - |VDSAT|
-let margin = abs(@m.xchannel.xcsa.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchannel.xcsa.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "csa_m1_margin_v = $&margin"
-let margin = abs(@m.xchannel.xcsa.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchannel.xcsa.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "csa_m2_margin_v = $&margin"
-let margin = abs(@m.xchannel.xcsa.xamp.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchannel.xcsa.xamp.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-echo "csa_m3_margin_v = $&margin"
-let margin = abs(@m.xchannel.xcsa.xamp.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchannel.xcsa.xamp.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-echo "csa_m4_margin_v = $&margin"
-let margin = abs(@m.xchannel.xshaper.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchannel.xshaper.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "shaper_m1_margin_v = $&margin"
-let margin = abs(@m.xchannel.xshaper.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchannel.xshaper.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "shaper_m2_margin_v = $&margin"
-let margin = abs(@m.xchannel.xshaper.xamp.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchannel.xshaper.xamp.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-echo "shaper_m3_margin_v = $&margin"
-let margin = abs(@m.xchannel.xshaper.xamp.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchannel.xshaper.xamp.xm4.msky130_fd_pr__nfet_01v8[vdsat])
-echo "shaper_m4_margin_v = $&margin"
-let margin = abs(@m.xchannel.xcsa.xfb.xmp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xchannel.xcsa.xfb.xmp.msky130_fd_pr__pfet_01v8[vdsat])
-echo "feedback_mirror_margin_v = $&margin"
-let margin = abs(@m.xchannel.xshaper.xnet.xnrep.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchannel.xshaper.xnet.xnrep.msky130_fd_pr__nfet_01v8[vdsat])
-echo "replica_sink_margin_v = $&margin"
-let margin = abs(@m.xchannel.xshaper.xnet.xndio.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchannel.xshaper.xnet.xndio.msky130_fd_pr__nfet_01v8[vdsat])
-echo "output_diode_sink_margin_v = $&margin"
-let margin = abs(@m.xchannel.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xchannel.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
-echo "bias_pmos_mirror_margin_v = $&margin"
-let margin = abs(@m.xchannel.xbias.xmn5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchannel.xbias.xmn5.msky130_fd_pr__nfet_01v8[vdsat])
-echo "bias_level_sink_margin_v = $&margin"
-let margin = abs(@m.xchannel.xbias.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchannel.xbias.xmn4.msky130_fd_pr__nfet_01v8[vdsat])
-echo "bias_cascode_sink_margin_v = $&margin"
+* FIGURES ALSO PRINTED WITHOUT THE CODE
+set judged = ( output_diode_sink_margin_v )
 
-* SHAPER TIME CONSTANTS FROM THE SMALL-SIGNAL CONDUCTANCE OF EACH PAIR
-* The follower half adds its gm, since its gate moves with the moving terminal.
-let rd = 1 / (@m.xchannel.xshaper.xnet.xmrd1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xchannel.xshaper.xnet.xmrd2.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xchannel.xshaper.xnet.xmrd2.msky130_fd_pr__pfet_01v8_lvt[gm])
-let ri = 1 / (@m.xchannel.xshaper.xnet.xmri1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xchannel.xshaper.xnet.xmri2.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xchannel.xshaper.xnet.xmri2.msky130_fd_pr__pfet_01v8_lvt[gm])
-let rd_kohm = rd / 1000
-let ri_kohm = ri / 1000
-echo "rd_kohm = $&rd_kohm"
-echo "ri_kohm = $&ri_kohm"
+* OUTPUT SWINGS
+* The shaper swing is 80 fC at the largest gain the specification allows. The code's own shift is
+* already in the operating point.
+let csa_swing = 0.4
+let shaper_swing = 80 * 3.45e-3
 
-* HEADROOM OF THE OUTPUT SWINGS
-let down = v(xchannel.out) - 0.4 - abs(@m.xchannel.xcsa.xamp.xm4.msky130_fd_pr__nfet_01v8[vdsat]) - abs(@m.xchannel.xcsa.xamp.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-echo "csa_down_room_v = $&down"
-let up = v(vdd) - abs(@m.xchannel.xshaper.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - abs(@m.xchannel.xshaper.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - v(xchannel.sh) - 0.32
-echo "shaper_up_room_v = $&up"
+let supply = @vdd[dc]
+foreach code 0 32 63
+
+  * TRIM CODE
+  foreach bit 0 1 2 3 4 5
+    let level = supply * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
+    alter vtrim{$bit} dc = $&level
+  end
+
+  op
+  set figures = ( )
+
+  * LEVELS
+  let index = 1
+  while index < $#levels
+    let next = index + 1
+    set name = $levels[$&index]
+    set node = $levels[$&next]
+    let $name = v($node)
+    set figures = ( $figures $name )
+    let index = index + 2
+  end
+  let coupled_gate_offset_mv = 1000 * (coupled_gate_v - x_v - resistor_gate_line_v + v1_shaper_v)
+  let x_offset_mv = 1000 * (x_v - v1_shaper_v)
+  let preshift_v = v1_shaper_v - baseline_v
+  let v1_difference_mv = 1000 * (v1_shaper_v - v1_csa_v)
+  let hold_current_na = 1e9 * @{$hold_device}[id]
+  set figures = ( $figures coupled_gate_offset_mv x_offset_mv preshift_v v1_difference_mv hold_current_na )
+
+  * SATURATION MARGIN, |VDS| - |VDSAT|
+  let index = 1
+  while index < $#margins
+    let next = index + 1
+    set name = $margins[$&index]
+    set device = $margins[$&next]
+    let $name = abs(@{$device}[vds]) - abs(@{$device}[vdsat])
+    set figures = ( $figures $name )
+    let index = index + 2
+  end
+
+  * SHAPER TIME CONSTANTS FROM THE SMALL-SIGNAL CONDUCTANCE OF EACH PAIR
+  * The follower half adds its gm, since its gate moves with the moving terminal.
+  let rd_kohm = 1e-3 / (@{$rd_fixed}[gds] + @{$rd_follower}[gds] + @{$rd_follower}[gm])
+  let ri_kohm = 1e-3 / (@{$ri_fixed}[gds] + @{$ri_follower}[gds] + @{$ri_follower}[gm])
+  set figures = ( $figures rd_kohm ri_kohm )
+
+  * HEADROOM OF THE OUTPUT SWINGS
+  let csa_down_room_v = csa_m3_margin_v + csa_m4_margin_v - csa_swing
+  let shaper_up_room_v = shaper_m2_margin_v - shaper_swing
+  set figures = ( $figures csa_down_room_v shaper_up_room_v )
+
+  * PRINT
+  * A failed let keeps the old value, so each figure starts from no value.
+  foreach name $figures
+    unlet value
+    let value = $name
+    echo "{$name}_code{$code} = $&value"
+  end
+  foreach name $judged
+    unlet value
+    let value = $name
+    echo "$name = $&value"
+  end
+  destroy all
+end
 .endc
 .end

@@ -4,16 +4,16 @@ Vdd vdd 0 {vdd}
 
 * CHANNEL WITH BOTH LOOPS BROKEN BY PROBES
 * Each probe is a 0 V source in series and a 0 A current source, so the operating point is kept.
-Xbias iamp ifb ish bn bs bnd bp bc lvl vdd 0 cedra_bias
-Xcsa in csadrive bp bc bn vdd 0 cedra_amp
+Xbias iamp ifb ish bn bs bnd bp bc bleed lvl vdd 0 cedra_bias
+Xcsa in csadrive bp bc bn bleed vdd 0 cedra_amp
 Vcsa csadrive out dc 0 ac 0
 Icsa 0 csadrive dc 0 ac 0
 Xfb in out x ifb vdd 0 cedra_fb
-Xnet out x s sh lvl bs ifb vdd 0 cedra_shnet
-Xshaper s shdrive bp bc bn vdd 0 cedra_amp
+Xnet out x s sh lift lvl bs ifb vdd 0 cedra_shnet
+Xshaper s shdrive bp bc bn bleed vdd 0 cedra_amp
 Vshaper shdrive sh dc 0 ac 0
 Ishaper 0 shdrive dc 0 ac 0
-Xdac s trim0 trim1 trim2 trim3 trim4 trim5 idac vdd 0 cedra_dac
+Xdac lift sh trim0 trim1 trim2 trim3 trim4 trim5 idac vdd 0 cedra_dac
 Xdisc sh vth hit bnd vdd 0 cedra_disc
 
 .control

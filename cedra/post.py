@@ -1,10 +1,11 @@
 import math
 import os
+import re
 import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from cedra import measure
+from cedra import measure, noise
 from cedra.measure import MeasurementError
 from cedra.waveform import DataError, read_codes, read_columns, read_table
 
@@ -22,41 +23,72 @@ def pulse_figures(folder):
 
 
 def linearity_figures(folder):
-    paths = sorted(folder.glob("linearity_*.txt"))
-    if len(paths) < 3:
-        raise DataError(f"{folder}: {len(paths)} linearity_*.txt records, at least 3 needed")
+    records = _code_records(folder, "linearity", LINEARITY_RECORD)
+    figures = []
+    for code in CODES:
 
-    # ONE POINT A RECORD
-    points = []
-    for path in paths:
-        time, shaper, current = _transient(path)
-        with _about(path):
-            charge = measure.charge_fc(time, current)
-            peak = measure.pulse(time, shaper, current, with_return=False).peak_mv
-        points.append((charge, peak))
-    points.sort()
+        # ONE POINT A RECORD
+        points = []
+        for path in records[code]:
+            time, shaper, current = _transient(path)
+            with _about(path):
+                charge = measure.charge_fc(time, current)
+                peak = measure.pulse(time, shaper, current, with_return=False).peak_mv
+            points.append((charge, peak))
+        points.sort()
 
-    # FIT
-    charges = [charge for charge, _ in points]
-    peaks = [peak for _, peak in points]
-    with _about(folder):
-        fit = measure.linearity(charges, peaks)
+        # EVERY CHARGE OF THE DECK ONCE
+        charges = [charge for charge, _ in points]
+        names = [_charge_name(charge) for charge in charges]
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            raise DataError(f"{folder}: two records at code {code} give the same charge ({', '.join(repeated)})")
+        expected = [_charge_name(charge) for charge in CHARGES_FC]
+        missing = [name for name in expected if name not in names]
+        if missing:
+            raise DataError(f"{folder}: code {code} has no record of charge {', '.join(missing)} (in fC, 0p5 for 0.5)")
+        unexpected = [name for name in names if name not in expected]
+        if unexpected:
+            raise DataError(f"{folder}: code {code} has records of charge {', '.join(unexpected)}, which the deck does not give")
 
-    # ONE PEAK FIGURE A CHARGE
-    names = [f"peak_mv_{_charge_name(charge)}" for charge in charges]
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise DataError(f"{folder}: two records give the same charge ({', '.join(repeated)})")
-    return [("gain_mv_fc", fit.gain_mv_fc), ("inl_pct", fit.inl_pct)] + list(zip(names, peaks))
+        # FIT
+        peaks = [peak for _, peak in points]
+        with _about(f"{folder} at code {code}"):
+            fit = measure.linearity(charges, peaks)
+        figures += [
+            ("gain_mv_fc", fit.gain_mv_fc),
+            ("inl_pct", fit.inl_pct),
+            (f"gain_mv_fc_code{code}", fit.gain_mv_fc),
+            (f"inl_pct_code{code}", fit.inl_pct),
+        ]
+        figures += [(f"peak_mv_{name}_code{code}", peak) for name, peak in zip(names, peaks)]
+    return figures
 
 
 def noise_figures(folder):
-    spectrum = read_table(folder / "noise_spectrum.txt", "frequency", 2)
-    path = folder / "noise_pulse.txt"
-    time, shaper, current = _transient(path)
-    with _about(f"{spectrum.path} and {path}"):
-        enc = measure.enc_electrons(spectrum.column(0), spectrum.column(1), time, shaper, current)
-    return [("enc_e", enc)]
+    records = _code_records(folder, "noise", NOISE_RECORD)
+    figures = []
+    for code in CODES:
+        if sorted(path.name for path in records[code]) != sorted(f"noise_code{code}_{kind}.txt" for kind in NOISE_KINDS):
+            raise DataError(f"{folder}: code {code} has records {', '.join(path.name for path in records[code])}, expected {', '.join(NOISE_KINDS)}")
+
+        # ENC FROM THE SPECTRUM AND THE 1 FC PULSE
+        spectrum = read_table(folder / f"noise_code{code}_spectrum.txt", "frequency", 2)
+        path = folder / f"noise_code{code}_pulse.txt"
+        time, shaper, current = _transient(path)
+        with _about(f"{spectrum.path} and {path}"):
+            enc = measure.enc_electrons(spectrum.column(0), spectrum.column(1), time, shaper, current)
+
+        # SHARE OF THE TRIM DAC
+        record = noise.read_devices(folder / f"noise_code{code}_devices.txt")
+        trim = noise.block_shares(record)[noise.TRIM_DAC]
+        figures += [
+            ("enc_e", enc),
+            ("trim_noise_pct", trim),
+            (f"enc_e_code{code}", enc),
+            (f"trim_noise_pct_code{code}", trim),
+        ]
+    return figures
 
 
 def loop_figures(folder):
@@ -119,6 +151,13 @@ BENCHES = {
     "dac": dac_figures,
 }
 
+# TRIM CODES AND CHARGES OF THE DECKS
+CODES = (0, 32, 63)
+CHARGES_FC = (0.5, 1, 2, 5, 10, 20, 35, 50, 65, 80)
+LINEARITY_RECORD = re.compile(r"^linearity_code(\d+)_([0-9.]+)\.txt$")
+NOISE_RECORD = re.compile(r"^noise_code(\d+)_(\w+)\.txt$")
+NOISE_KINDS = ("spectrum", "pulse", "devices")
+
 LOOP_COLUMNS = (
     "frequency",
     "voltage_run_voltage_real",
@@ -138,6 +177,22 @@ def _about(source):
         yield
     except MeasurementError as error:
         raise MeasurementError(f"{source}: {error}") from None
+
+
+def _code_records(folder, prefix, pattern):
+    records = {}
+    for path in sorted(folder.glob(f"{prefix}_*.txt")):
+        match = pattern.match(path.name)
+        if not match:
+            raise DataError(f"{path}: not a record name of the deck")
+        records.setdefault(int(match.group(1)), []).append(path)
+    missing = [str(code) for code in CODES if code not in records]
+    if missing:
+        raise DataError(f"{folder}: no {prefix} record at code {', '.join(missing)}")
+    unexpected = [str(code) for code in sorted(records) if code not in CODES]
+    if unexpected:
+        raise DataError(f"{folder}: {prefix} records at code {', '.join(unexpected)}, which the deck does not give")
+    return records
 
 
 def _charge_name(charge):

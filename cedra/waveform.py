@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 
 FIGURE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE)
+CODED_NAME = re.compile(r"^([a-z0-9_]+)_code([0-9]+)$", re.IGNORECASE)
+CODED_LINE = re.compile(r"^[a-z0-9_]+_code[0-9]+\s*=", re.IGNORECASE)
 
 
 class DataError(Exception):
@@ -112,6 +114,63 @@ def read_figures(path, names=None):
     if missing:
         raise DataError(f"{path}: no figure {', '.join(missing)}")
     return figures
+
+
+def check_sim(stdout, stderr, returncode, where):
+    # A missed row makes signoff sim exit with 1 and still leaves the figures, which is what a table needs
+    if stderr.strip():
+        raise DataError(f"{where}: signoff wrote to stderr: {stderr.strip()[:400]}")
+    lines = [line for line in stdout.splitlines() if line.strip()]
+    if not lines:
+        raise DataError(f"{where}: signoff printed nothing (exit {returncode})")
+    unmeasured = [line for line in lines if line.startswith("row ") and ", not measured" in line]
+    if unmeasured:
+        raise DataError(f"{where}: {unmeasured[0][:400]}")
+    missed = [line for line in lines if line.startswith("row ") and ", missed" in line]
+    if returncode not in (0, 1) or returncode == 1 and not missed:
+        raise DataError(f"{where}: signoff exited with {returncode}: {lines[-1][:400]}")
+
+
+def read_code_figures(path, codes, judged=()):
+    path = Path(path)
+    coded = {code: {} for code in codes}
+    plain = {}
+    for line in _read_lines(path):
+        text = line.strip()
+        match = FIGURE.match(text)
+        if not match:
+            if CODED_LINE.match(text):
+                raise DataError(f"{path}: garbled figure '{text[:80]}'")
+            continue
+        name, value = match.group(1), float(match.group(2))
+        suffix = CODED_NAME.match(name)
+        if not suffix:
+            plain.setdefault(name, []).append(value)
+            continue
+        base, code = suffix.group(1), int(suffix.group(2))
+        if code not in coded:
+            raise DataError(f"{path}: '{name}' is at code {code}, which is not one of {', '.join(map(str, codes))}")
+        if base in coded[code]:
+            raise DataError(f"{path}: '{name}' is printed twice")
+        coded[code][base] = value
+
+    # SAME FIGURES AT EVERY CODE
+    names = set().union(*coded.values())
+    for code in codes:
+        if not coded[code]:
+            raise DataError(f"{path}: no figure at code {code}")
+        missing = sorted(names - set(coded[code]))
+        if missing:
+            raise DataError(f"{path}: no {', '.join(missing)} at code {code}")
+
+    # FIGURES ALSO PRINTED WITHOUT THE CODE
+    # Each is printed once a code, in the order of the codes, with the value of its coded twin.
+    for name in sorted(set(judged) | (set(plain) & names)):
+        expected = [coded[code].get(name) for code in codes]
+        if plain.get(name) != expected:
+            printed = ", ".join(f"{value:g}" for value in plain.get(name, [])) or "nothing"
+            raise DataError(f"{path}: '{name}' is printed as {printed}, expected its value at codes {', '.join(map(str, codes))} in turn")
+    return coded
 
 
 def _read_lines(path):

@@ -120,28 +120,28 @@ The first transistor cut was then reviewed by simulation, at the crossings of th
    * - F3
      - ENC at ff_rchigh is above 600 e at code 32, and higher at code 63.
      - Breaks enc
-     - Open. The trim path's noise is the next work.
-     - Row enc at five corners, listed in signoff/pending with its figure.
+     - Ri returns to a node LIFT that a 25 kOhm poly resistor holds one pre-shift above SH, and every DC current of the trim path enters or leaves LIFT, never S. The CSA's NMOS source carries a quarter of M1's current (F4). ENC at ff_rchigh is 384 to 392 e.
+     - Row enc at five corners and codes 0, 32 and 63. make noise-table (doc/noise.md).
    * - F4
      - The trim DAC gives 40 to 44 % of the output noise power, and the CSA's NMOS source more than its input device.
      - Degrades enc margin
-     - Open, with F3.
-     - None yet.
+     - Trim noise at LIFT reaches S through Rlift / (Rlift + Ri) only. A degenerated bleed takes 32.5 uA at M1's drain, so M4 carries 7.5 uA. The trim path still makes 19 to 23 % of the output noise power, against our own 10 %.
+     - Our own row trim_noise_share at five corners and three codes, listed in signoff/pending. make noise-table.
    * - F5
      - At ss_rclow and code 0 the gain is 3.458 mV/fC, and the code moves the gain by up to 3.5 %.
      - Breaks gain at a crossing
-     - Open. ss_rclow is a locked corner now, and rows are judged at code 32 only.
-     - Row gain at five corners. make linearity-codes covers codes 0, 32 and 63 at tt, ss and ff.
+     - Ri carries no DC current, so the code no longer moves its operating point. The code moves the gain by at most 2.0 % (tt) and the corners stay inside 2.60 to 3.40 mV/fC.
+     - Rows gain and inl at five corners and codes 0, 32 and 63 (the linearity bench runs all three).
    * - F6
      - The MIM moves the gain by about 11 % each way, which leaves about 3 % for the code, the transistors and extraction.
      - Degrades gain margin
-     - Open, with F5, and the gain is re-centred once the core is extracted.
-     - Row gain.
+     - The gain is centred between the cap corners on the schematic, 2.63 to 3.29 mV/fC over five corners and three codes. It is re-centred once the core is extracted.
+     - Row gain at five corners and three codes.
    * - F7
      - The CSA cascode leaves saturation at ff with res high, since its gate is a poly drop below V1.
      - Degrades gain and INL at ff_rchigh
-     - Open, with F3.
-     - make dcop prints csa_m2_margin_v.
+     - bp comes from a copy of M1 at half its density with a copy of M2 above it, so M1 sits in its knee and M2 takes the rest of the stack. The CSA's M2 keeps 65 mV at ff_rchigh.
+     - make dcop (doc/operating_point.md), csa_m2_margin_v at seven cases and three codes.
    * - F8
      - Start-up at ss_rclow took 809 to 1017 us over nine seeds, since the CSA input was pulled above V1 during the ramp and came down through Mf's bounded 1.25 nA.
      - Breaks startup under mismatch
@@ -170,13 +170,13 @@ The first transistor cut was then reviewed by simulation, at the crossings of th
    * - F13
      - A fixed pre-shift cannot serve both ends of the shaper's swing over the corners and codes.
      - Breaks gain and INL at the crossings
-     - Open, with F3.
-     - None yet.
+     - A reference branch carries (vdd - Vsg - Vgs) / Rp, and a 1:1 PMOS copy feeds it into LIFT, so the pre-shift is 0.15 V at ss and 0.30 V at ff_rchigh at code 63. The baseline runs from 0.66 to 1.13 V over the corners and codes.
+     - make dcop: shaper_up_room_v (the shaper M2's margin less 80 fC at 3.45 mV/fC) and the NMOS margins at three codes.
    * - F14
      - Row output_gate_level passes while its sink is in triode, and the dcop bench reads devices by instance name.
      - Breaks the headroom checks
-     - Open, with F3 and the layout.
-     - None yet.
+     - Our own row output_sink_margin judges the sink's own margin at every code. The device names in the dcop bench remain until the core is drawn.
+     - Row output_sink_margin at five corners and three codes. Item dcop-drawn-names in signoff/pending.
    * - F15
      - One round of work held three architecture changes.
      - Degrades the schedule
@@ -247,3 +247,53 @@ The repair of F1, F2 and F8 changed the linearisation's DC path and the start-up
      - Cosmetic
      - make crossings was run again on the cells as they stand.
      - doc/crossings.md.
+
+Review of the trim path at LIFT
+-------------------------------
+
+The repair of F3 to F5, F7 and F13 moved Ri's return to LIFT, replaced the fixed pre-shift by a tracking one and added a bleed to the amplifier, so a reader with no part in it broke the proposal before it was simulated (rows J1 to J7). The reader worked cases by hand and with device-level runs of the reference branch and its copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - J1
+     - The reference branch sets its own current, so Q is 0.22 V at ss rather than the 0.09 V measured at 1 uA. With Rlift / Rp near 0.8 the ss baseline at code 0 fell to 0.64 V, under the 0.65 V that the shaper's NMOS cascode and the discriminator need.
+     - Breaks the headroom floor at ss, code 0
+     - Rlift / Rp is 0.65. The baseline at ss and code 0 is 0.66 V, and the shaper's M3 keeps 0.20 V there.
+     - make dcop at codes 0 and 63.
+   * - J2
+     - A source copying its diode tenfold copies the branch's noise with gain, and a gate filter adds its own kT/C, which reaches SH with a gain of 2 P / Vov flat down to DC. The filtered copy gave 53 % of the output noise power.
+     - Breaks enc as first drawn
+     - The source copies its diode 1:1 with no filter, and the full-scale return copies its 189 units 1:1. The trim path's share is 19 to 23 %, listed as our own row.
+     - make noise-table, row trim_noise_share.
+   * - J3
+     - LIFT follows the shaper output, so a source at M1's density leaves saturation on the 80 fC peak at ff, and its output conductance moves the gain.
+     - Breaks INL at ff
+     - The source is 120/4 um at an overdrive near 0.11 V. Its margin at rest is 0.25 V at ff and 0.28 V at ff_rchigh, and INL at ff is at most 0.45 %.
+     - make dcop (preshift_source_margin_v), row inl.
+   * - J4
+     - A 2 um2 diode against 20 um2 of copies gives about 9 % current sigma, so the pre-shift sigma would be 31 mV against a 43 mV trim span.
+     - Breaks offset_trimmed
+     - Diode and source are 480 um2 each.
+     - Row offset_trimmed over 20 samples.
+   * - J5
+     - The upward span is 31 LSB, so with Rlift 18 % low at ss_rclow the span came near 32 mV.
+     - Degrades the span margin
+     - The LSB is three 20 nA units, 1.5 mV at tt.
+     - Rows dac_span_down and dac_span_up at five corners.
+   * - J6
+     - Keeping M4's overdrive at the lower current does not lower its saturation voltage, and keeping its size halves its noise only.
+     - Cosmetic
+     - M4 keeps its overdrive at 7.5 uA (six units), and the cascode M3 is widened for the lower Vdsat.
+     - make noise-table, make dcop.
+   * - J7
+     - A small replica for the cascode bias has a margin sigma near 9 mV.
+     - Degrades margin
+     - None yet. The replica devices are 2 to 5 um wide, and the mismatch run does not read the margins.
+     - Open, read again with the layout.

@@ -48,12 +48,24 @@ PRINTED = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.
 ROW = re.compile(
     r"^row (?P<name>[\w.+-]+), (?P<status>met|missed|measured|not measured)(?P<schematic> on the schematic)?: (?P<text>.*)$"
 )
-VERDICT = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^()]+?))? \((?P<limit>[^()]+)\) at (?P<where>\w+)$")
+VERDICT = re.compile(
+    r"^(?P<value>\S+)(?: (?P<unit>[^()]+?))? \((?P<limit>[^()]+)\) at (?P<where>\w+)"
+    r"(?:; (?P<count>\d+) values from (?P<low>\S+) to (?P<high>\S+?)(?:, (?P<outside>\d+) outside)?)?$"
+)
 ENDING = re.compile(r"^Not a sign-off\. .*; runs in \S+$")
 
 
 class RunError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Spread:
+    least: float
+    most: float
+
+    def __format__(self, spec):
+        return f"{self.least:{spec}}..{self.most:{spec}}"
 
 
 @dataclass(frozen=True)
@@ -127,9 +139,15 @@ def parse_logs(texts, where):
     figures = {}
     for name, words in printed.items():
         values = {number(word, f"at {where}, {name}") for word in words}
-        if len(values) > 1:
-            raise RunError(f"at {where}, {name} is printed {len(words)} times with different values")
-        figures[name] = values.pop()
+        if len(values) == 1:
+            figures[name] = values.pop()
+            continue
+
+        # A figure judged at several trim codes is printed once a code, each with its coded copy
+        copies = {value for other, others in printed.items() if other.startswith(f"{name}_code") for value in map(float, others)}
+        if not values <= copies:
+            raise RunError(f"at {where}, {name} is printed {len(words)} times with different values and no coded copies")
+        figures[name] = Spread(min(values), max(values))
     return figures
 
 
@@ -147,6 +165,19 @@ def parse_limit(text, what):
     return bars.get("least"), bars.get("most")
 
 
+def check_spread(verdict, value, least, most, status, what):
+    # A row judged on several values prints its worst first, then the spread rounded to five digits.
+    low, high = number(verdict["low"], what), number(verdict["high"], what)
+    outside = int(verdict["outside"] or 0)
+    if int(verdict["count"]) < 2 or low > high:
+        raise RunError(f"{what}: unparsed spread '{verdict['low']} to {verdict['high']}'")
+    ends = [end for bar, end in ((least, low), (most, high)) if bar is not None]
+    if not any(abs(end - value) <= 1e-4 * abs(value) for end in ends):
+        raise RunError(f"{what}: worst value {value:g} is not the end of its spread {low:g} to {high:g}")
+    if (status == "met") != (outside == 0):
+        raise RunError(f"{what} is {status} with {outside} values outside")
+
+
 def parse_row(match, where, stretch=()):
     name, status, text = match["name"], match["status"], match["text"]
     if status == "not measured":
@@ -162,6 +193,8 @@ def parse_row(match, where, stretch=()):
     within = (least is None or value >= least) and (most is None or value <= most)
     if bounded == (status == "measured") or bounded and (status == "met") != within:
         raise RunError(f"row {name} at {where} is {status} with {value:g} against '{verdict['limit']}'")
+    if verdict["count"]:
+        check_spread(verdict, value, least, most, status, f"row {name} at {where}")
     return Row(name, value, verdict["unit"] or "", least, most, status, bool(match["schematic"]), name in stretch)
 
 

@@ -13,7 +13,7 @@ from cedra.waveform import read_table
 def main():
     folder = Path(sys.argv[1])
     target = Path(sys.argv[2])
-    records = sorted(folder.glob("linearity_*.txt"))
+    records = sorted(folder.glob("linearity_code32_*.txt"))
     if not records:
         sys.exit(f"plot_pulses: no linearity records in {folder}")
 

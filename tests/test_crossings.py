@@ -213,3 +213,39 @@ def test_signoff_accepts_the_configuration(tmp_path):
     path.write_text(crossings.configuration())
     result = subprocess.run(["signoff", "validate", str(path)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_coded_figure_spread():
+    from scripts.crossings import Spread, parse_logs
+
+    text = "margin_v_code0 = 0.2\nmargin_v = 0.2\nmargin_v_code63 = 0.05\nmargin_v = 0.05\n"
+    figures = parse_logs([text], "tt")
+    assert figures["margin_v"] == Spread(0.05, 0.2)
+    assert f"{figures['margin_v']:.5g}" == "0.05..0.2"
+    with pytest.raises(RunError, match="no coded copies"):
+        parse_logs(["margin_v = 0.2\nmargin_v = 0.05\nmargin_v_code0 = 0.2\n"], "tt")
+
+
+# ROWS JUDGED AT SEVERAL CODES
+
+def spread(suffix, status="met"):
+    text = case("crossings_dcop.out").replace("at ff_cold\n", f"at ff_cold; {suffix}\n", 1)
+    return dcop(text.replace("met on the schematic: 0.747925", f"{status} on the schematic: 0.747925"))
+
+
+def test_row_with_a_spread():
+    row = spread("3 values from 0.74793 to 0.81").rows["output_gate_level"]
+    assert (row.value, row.least, row.status) == (0.747925, 0.05, "met")
+
+
+@pytest.mark.parametrize("suffix, status, message", [
+    ("3 values from 0.6 to 0.74793", "met", "not the end of its spread"),
+    ("3 values from 0.81 to 0.74793", "met", "unparsed spread"),
+    ("1 values from 0.74793 to 0.74793", "met", "unparsed spread"),
+    ("3 values from 0.74793 to 0.81, 1 outside", "met", "met with 1 values outside"),
+    ("3 values from 0.74793 to 0.81", "missed", "missed with 0.747925"),
+    ("3 values from 0.74793 to 0.81 or so", "met", "unparsed verdict"),
+])
+def test_garbled_spread(suffix, status, message):
+    with pytest.raises(RunError, match=message):
+        spread(suffix, status)

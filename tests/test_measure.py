@@ -306,7 +306,11 @@ def test_noise_deck_asks_for_the_band():
     deck = (Path(__file__).resolve().parents[1] / "benches" / "noise.sp").read_text()
     lines = [line.split() for line in deck.splitlines() if line.split()[:1] == ["noise"]]
     assert len(lines) == 1
-    assert [spice_number(field) for field in lines[0][-2:]] == pytest.approx(measure.NOISE_BAND, rel=1e-12)
+    assert lines[0][3] == "dec" and len(lines[0]) == 8
+    assert [spice_number(field) for field in lines[0][5:7]] == pytest.approx(measure.NOISE_BAND, rel=1e-12)
+
+    # The last argument asks for the noise of every device, which the trim share is made of
+    assert lines[0][-1] == "1"
 
 
 def spice_number(text):

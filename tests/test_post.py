@@ -10,6 +10,7 @@ from cedra.post import LOOP_COLUMNS
 from cedra.waveform import DataError, read_figures
 from test_loop import frequencies, poles, responses, two_pole_margin
 from test_measure import crrc, detector, grid, repeat_record
+from test_noise import devices_text
 from test_startup import reference as startup_reference
 from test_startup import settling
 from test_startup import train as startup_train
@@ -99,86 +100,144 @@ def test_pulse_without_charge(tmp_path, monkeypatch, capsys):
 
 # LINEARITY
 
-def write_linearity(folder, points):
-    # File names deliberately disagree with the charges inside them
-    for index, (charge, peak_v) in enumerate(points):
-        write_pulse(folder / f"linearity_{index:02d}.txt", peak_v, charge * 1e-6, stop=1.5e-6)
+CODES = (0, 32, 63)
+CHARGES = (0.5, 1, 2, 5, 10, 20, 35, 50, 65, 80)
+GAINS = {0: 2.9, 32: 3.0, 63: 3.1}
 
 
-def test_linearity(tmp_path, monkeypatch, capsys):
-    charges = [80, 5, 40, 10, 20]
-    write_linearity(tmp_path, [(q, (3.0 * q + (1.2 if q == 40 else 0.0)) * 1e-3) for q in charges])
+def write_linearity(folder, gains=GAINS, bump=None, charges=CHARGES):
+    # A bump of (code, charge, mV) lifts one peak; file names follow the deck, but the charge comes from the current
+    for code, gain in gains.items():
+        for charge in charges:
+            extra = bump[2] if bump and bump[:2] == (code, charge) else 0.0
+            write_pulse(folder / f"linearity_code{code}_{charge}.txt", (gain * charge + extra) * 1e-3, charge * 1e-6, stop=1.5e-6)
+
+
+def printed(text):
+    lines = [line.split(" = ") for line in text.splitlines()]
+    return [(name, float(value)) for name, value in lines]
+
+
+def fit(gain, bump=None):
+    charges = np.array(CHARGES, dtype=float)
+    peaks = gain * charges + np.where(charges == (bump or (0, 0))[0], (bump or (0, 0))[1], 0.0)
+    slope, intercept = np.polyfit(charges, peaks, 1)
+    return slope, np.max(np.abs(peaks - slope * charges - intercept)) / peaks[-1] * 100
+
+
+def test_linearity_at_every_code(tmp_path, monkeypatch, capsys):
+    write_linearity(tmp_path, bump=(32, 35, 1.5))
     status, out, err = run("linearity", tmp_path, monkeypatch, capsys)
     assert status == 0, err
-    values = figures(out)
-    ordered = np.array(sorted(charges), dtype=float)
-    peaks = 3.0 * ordered + np.where(ordered == 40, 1.2, 0.0)
-    slope, intercept = np.polyfit(ordered, peaks, 1)
-    assert values["gain_mv_fc"] == pytest.approx(slope, rel=1e-5)
-    assert values["inl_pct"] == pytest.approx(np.max(np.abs(peaks - slope * ordered - intercept)) / 240 * 100, rel=1e-4)
-    assert values["peak_mv_05"] == pytest.approx(15.0, rel=1e-5)
-    assert values["peak_mv_80"] == pytest.approx(240.0, rel=1e-5)
+    lines = printed(out)
+
+    # JUDGED FIGURES, ONCE A CODE IN CODE ORDER
+    assert [value for name, value in lines if name == "gain_mv_fc"] == [pytest.approx(2.9, rel=1e-5), pytest.approx(fit(3.0, (35, 1.5))[0], rel=1e-5), pytest.approx(3.1, rel=1e-5)]
+    assert [value for name, value in lines if name == "inl_pct"] == [pytest.approx(0.0, abs=1e-3), pytest.approx(fit(3.0, (35, 1.5))[1], rel=1e-3), pytest.approx(0.0, abs=1e-3)]
+    assert fit(3.0, (35, 1.5))[1] > 0.3
+
+    # FIGURES FOR TABLES
+    values = dict(lines)
+    assert values["gain_mv_fc_code0"] == pytest.approx(2.9, rel=1e-5)
+    assert values["gain_mv_fc_code63"] == pytest.approx(3.1, rel=1e-5)
+    assert values["inl_pct_code32"] == pytest.approx(fit(3.0, (35, 1.5))[1], rel=1e-3)
+    assert values["inl_pct_code0"] < 1e-3 and values["inl_pct_code63"] < 1e-3
+    assert values["peak_mv_0p5_code0"] == pytest.approx(1.45, rel=1e-5)
+    assert values["peak_mv_80_code63"] == pytest.approx(248.0, rel=1e-5)
+    assert values["peak_mv_35_code32"] == pytest.approx(106.5, rel=1e-5)
+    assert len(lines) == 3 * (4 + len(CHARGES))
 
 
-def test_linearity_names_every_charge_of_the_deck(tmp_path, monkeypatch, capsys):
-    charges = [0.5, 1, 2, 5, 10, 20, 35, 50, 65, 80]
-    for charge in charges:
-        write_pulse(tmp_path / f"linearity_{charge}.txt", 3e-3 * charge, charge * 1e-6, stop=1.5e-6)
+@pytest.mark.parametrize("gains", [{0: 2.6, 32: 3.0, 63: 3.4}, {0: 3.4, 32: 3.0, 63: 2.6}])
+def test_linearity_keeps_each_code_with_its_records(tmp_path, monkeypatch, capsys, gains):
+    write_linearity(tmp_path, gains)
     status, out, err = run("linearity", tmp_path, monkeypatch, capsys)
     assert status == 0, err
-    values = figures(out)
-    names = ["peak_mv_0p5", "peak_mv_01", "peak_mv_02", "peak_mv_05", "peak_mv_10", "peak_mv_20", "peak_mv_35", "peak_mv_50", "peak_mv_65", "peak_mv_80"]
-    assert list(values) == ["gain_mv_fc", "inl_pct"] + names
-    for name, charge in zip(names, charges):
-        assert values[name] == pytest.approx(3.0 * charge, rel=1e-5)
-    assert values["gain_mv_fc"] == pytest.approx(3.0, rel=1e-5)
+    values = dict(printed(out))
+    for code, gain in gains.items():
+        assert values[f"gain_mv_fc_code{code}"] == pytest.approx(gain, rel=1e-5)
+    assert [value for name, value in printed(out) if name == "gain_mv_fc"] == [pytest.approx(gains[code], rel=1e-5) for code in CODES]
 
 
-def test_linearity_refuses_two_records_of_one_charge(tmp_path, monkeypatch, capsys):
-    write_linearity(tmp_path, [(5, 15e-3), (20, 60e-3), (20, 61e-3), (80, 240e-3)])
+@pytest.mark.parametrize(
+    "edit, message",
+    [
+        (lambda folder: [path.unlink() for path in folder.glob("linearity_code63_*.txt")], "no linearity record at code 63"),
+        (lambda folder: (folder / "linearity_code32_35.txt").unlink(), "code 32 has no record of charge 35"),
+        (lambda folder: (folder / "linearity_code0_0.5.txt").unlink(), "code 0 has no record of charge 0p5"),
+        (lambda folder: write_pulse(folder / "linearity_code32_35.txt", 60e-3, 20e-6, stop=1.5e-6), "same charge (20)"),
+        (lambda folder: write_pulse(folder / "linearity_code32_35.txt", 120e-3, 40e-6, stop=1.5e-6), "code 32 has no record of charge 35"),
+        (lambda folder: write_pulse(folder / "linearity_code32_90.txt", 270e-3, 90e-6, stop=1.5e-6), "charge 90, which the deck does not give"),
+        (lambda folder: write_pulse(folder / "linearity_code5_1.txt", 3e-3, 1e-6, stop=1.5e-6), "code 5, which the deck does not give"),
+        (lambda folder: write_pulse(folder / "linearity_1.txt", 3e-3, 1e-6, stop=1.5e-6), "linearity_1.txt: not a record name"),
+        (lambda folder: (folder / "linearity_code32_20.txt").write_text(" time v(sh) i(vdet)\n"), "linearity_code32_20.txt"),
+        (lambda folder: (folder / "linearity_code63_5.txt").write_text(" time v(sh) i(vdet)\n 0 1.0 0\n 1e-9 garbled 0\n"), "not numeric"),
+        (lambda folder: write_pulse(folder / "linearity_code0_10.txt", 30e-3, 0.0, stop=1.5e-6), "no positive pulse"),
+    ],
+)
+def test_linearity_fails_whole(tmp_path, monkeypatch, capsys, edit, message):
+    write_linearity(tmp_path)
+    edit(tmp_path)
     status, out, err = run("linearity", tmp_path, monkeypatch, capsys)
     assert (status, out) == (1, "")
-    assert "same charge (peak_mv_20)" in err
+    assert message in err
 
 
-def test_linearity_needs_three_records(tmp_path, monkeypatch, capsys):
-    write_linearity(tmp_path, [(5, 15e-3), (80, 240e-3)])
+def test_linearity_without_records(tmp_path, monkeypatch, capsys):
     status, out, err = run("linearity", tmp_path, monkeypatch, capsys)
     assert (status, out) == (1, "")
-    assert "2 linearity_*.txt records" in err
-
-
-def test_linearity_fails_whole_on_one_bad_record(tmp_path, monkeypatch, capsys):
-    write_linearity(tmp_path, [(5, 15e-3), (20, 60e-3), (40, 120e-3), (80, 240e-3)])
-    (tmp_path / "linearity_02.txt").write_text(" time v(sh) i(vdet)\n")
-    status, out, err = run("linearity", tmp_path, monkeypatch, capsys)
-    assert (status, out) == (1, "")
-    assert "linearity_02.txt" in err
-
-
-def test_linearity_charge_comes_from_the_current(tmp_path, monkeypatch, capsys):
-    write_linearity(tmp_path, [(5, 15e-3), (20, 60e-3), (40, 120e-3), (80, 240e-3)])
-    write_pulse(tmp_path / "linearity_01.txt", 60e-3, 0.0, stop=1.5e-6)
-    status, out, err = run("linearity", tmp_path, monkeypatch, capsys)
-    assert (status, out) == (1, "")
-    assert "linearity_01.txt" in err and "no positive pulse" in err
+    assert "no linearity record at code 0, 32, 63" in err
 
 
 # NOISE
+
+DENSITIES = {0: 1e-9, 32: 1.2e-9, 63: 1.5e-9}
+TRIM_SHARES = {0: 20.0, 32: 40.0, 63: 55.0}
+
 
 def write_spectrum(path, frequency, density):
     write_wrdata(path, ["frequency", "onoise_spectrum"], [frequency, density])
 
 
-def test_noise(tmp_path, monkeypatch, capsys):
+def write_noise(folder, densities=DENSITIES, trim_shares=TRIM_SHARES):
     frequency = np.logspace(2, 9, 281)
-    write_spectrum(tmp_path / "noise_spectrum.txt", frequency, np.full_like(frequency, 1e-9))
-    write_pulse(tmp_path / "noise_pulse.txt", 3e-3, 1e-6, stop=1.5e-6)
+    for code in CODES:
+        write_spectrum(folder / f"noise_code{code}_spectrum.txt", frequency, np.full_like(frequency, densities[code]))
+        write_pulse(folder / f"noise_code{code}_pulse.txt", 3e-3, 1e-6, stop=1.5e-6)
+        shares = {
+            "m.xchannel.xdac.xsource1.msky130_fd_pr__pfet_01v8": trim_shares[code] / 2,
+            "m.xchannel.xdac.xsink0_1_1.msky130_fd_pr__nfet_01v8": trim_shares[code] / 2,
+            "m.xchannel.xcsa.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt": 100 - trim_shares[code] - 5,
+            "rstrip": 5.0,
+        }
+        (folder / f"noise_code{code}_devices.txt").write_text(devices_text(shares))
+
+
+def enc(density):
+    electrons = 1e-15 / 1.602176634e-19
+    return density * np.sqrt(1e9 - 100) / (3e-3 / electrons)
+
+
+def test_noise_at_every_code(tmp_path, monkeypatch, capsys):
+    write_noise(tmp_path)
     status, out, err = run("noise", tmp_path, monkeypatch, capsys)
     assert status == 0, err
-    electrons = 1e-15 / 1.602176634e-19
-    expected = 1e-9 * np.sqrt(1e9 - 100) / (3e-3 / electrons)
-    assert figures(out) == {"enc_e": pytest.approx(expected, rel=1e-5)}
+    lines = printed(out)
+    assert [value for name, value in lines if name == "enc_e"] == [pytest.approx(enc(DENSITIES[code]), rel=1e-5) for code in CODES]
+    assert [value for name, value in lines if name == "trim_noise_pct"] == [pytest.approx(TRIM_SHARES[code], rel=1e-5) for code in CODES]
+    values = dict(lines)
+    for code in CODES:
+        assert values[f"enc_e_code{code}"] == pytest.approx(enc(DENSITIES[code]), rel=1e-5)
+        assert values[f"trim_noise_pct_code{code}"] == pytest.approx(TRIM_SHARES[code], rel=1e-5)
+    assert len(lines) == 12
+
+
+@pytest.mark.parametrize("shares", [{0: 60.0, 32: 30.0, 63: 10.0}, {0: 10.0, 32: 30.0, 63: 60.0}])
+def test_noise_keeps_each_code_with_its_records(tmp_path, monkeypatch, capsys, shares):
+    write_noise(tmp_path, trim_shares=shares)
+    status, out, err = run("noise", tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+    assert [value for name, value in printed(out) if name == "trim_noise_pct"] == [pytest.approx(shares[code], rel=1e-5) for code in CODES]
 
 
 @pytest.mark.parametrize(
@@ -189,36 +248,35 @@ def test_noise(tmp_path, monkeypatch, capsys):
     ],
 )
 def test_noise_rejects_a_spectrum_that_cannot_give_the_enc(tmp_path, monkeypatch, capsys, frequency, density, message):
-    write_spectrum(tmp_path / "noise_spectrum.txt", frequency, density)
-    write_pulse(tmp_path / "noise_pulse.txt", 3e-3, 1e-6, stop=1.5e-6)
+    write_noise(tmp_path)
+    write_spectrum(tmp_path / "noise_code32_spectrum.txt", frequency, density)
     status, out, err = run("noise", tmp_path, monkeypatch, capsys)
     assert (status, out) == (1, "")
-    assert "noise_spectrum.txt" in err and message in err
+    assert "noise_code32_spectrum.txt" in err and message in err
 
 
 @pytest.mark.parametrize(
-    "spectrum, message",
+    "edit, message",
     [
-        (None, "missing"),
-        (" frequency onoise_spectrum\n 1 nan\n 2 1e-9\n", "not finite"),
-        (" time onoise_spectrum\n 1 1e-9\n 2 1e-9\n", "expected the scale 'frequency'"),
-        (" frequency onoise_spectrum\n 1 1e-9\n", "1 data rows"),
+        (lambda folder: (folder / "noise_code32_spectrum.txt").unlink(), "code 32 has records"),
+        (lambda folder: (folder / "noise_code63_devices.txt").unlink(), "code 63 has records"),
+        (lambda folder: [path.unlink() for path in folder.glob("noise_code0_*.txt")], "no noise record at code 0"),
+        (lambda folder: (folder / "noise_code5_pulse.txt").write_text(""), "code 5, which the deck does not give"),
+        (lambda folder: (folder / "noise_spectrum.txt").write_text(""), "noise_spectrum.txt: not a record name"),
+        (lambda folder: (folder / "noise_code0_spectrum.txt").write_text(" frequency onoise_spectrum\n 1 nan\n 2 1e-9\n"), "not finite"),
+        (lambda folder: (folder / "noise_code0_spectrum.txt").write_text(" time onoise_spectrum\n 1 1e-9\n 2 1e-9\n"), "expected the scale 'frequency'"),
+        (lambda folder: (folder / "noise_code0_spectrum.txt").write_text(" frequency onoise_spectrum\n 1 1e-9\n"), "1 data rows"),
+        (lambda folder: (folder / "noise_code63_pulse.txt").write_text(""), "noise_code63_pulse.txt: empty"),
+        (lambda folder: (folder / "noise_code32_devices.txt").write_text("Error: no such vector onoise_total\n"), "noise_code32_devices.txt: line 1 is not 'name = value'"),
+        (lambda folder: (folder / "noise_code32_devices.txt").write_text(devices_text({"rstrip": 90.0})), "add up to 90.000 %"),
     ],
 )
-def test_noise_rejects_bad_spectra(tmp_path, monkeypatch, capsys, spectrum, message):
-    if spectrum is not None:
-        (tmp_path / "noise_spectrum.txt").write_text(spectrum)
-    write_pulse(tmp_path / "noise_pulse.txt", 3e-3, 1e-6, stop=1.5e-6)
+def test_noise_fails_whole(tmp_path, monkeypatch, capsys, edit, message):
+    write_noise(tmp_path)
+    edit(tmp_path)
     status, out, err = run("noise", tmp_path, monkeypatch, capsys)
     assert (status, out) == (1, "")
-    assert "noise_spectrum.txt" in err and message in err
-
-
-def test_noise_needs_the_pulse(tmp_path, monkeypatch, capsys):
-    write_wrdata(tmp_path / "noise_spectrum.txt", ["frequency", "onoise_spectrum"], [[1.0, 2.0], [1e-9, 1e-9]])
-    status, out, err = run("noise", tmp_path, monkeypatch, capsys)
-    assert (status, out) == (1, "")
-    assert "noise_pulse.txt" in err and "missing" in err
+    assert message in err
 
 
 # LOOP

@@ -17,11 +17,11 @@ Every row is met at every crossing.
 
 | Row | Bench | Limit | Unit | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|---|---|---|
-| csa_phase_margin | loop | at least 60 | deg | 99.417 met | 99.145 met | 107.22 met |
-| shaper_phase_margin | loop | at least 60 | deg | 94.227 met | 95.233 met | 94.284 met |
-| peaking | pulse | 150 to 350 | ns | 253.09 met | 280.6 met | 264.8 met |
-| baseline_return | pulse | at most 1 | % | 0.1058 met | 0.11756 met | 0.12345 met |
-| output_gate_level | dcop | at least 0.05 | V | 0.73974 met | 0.2999 met | 0.58448 met |
+| csa_phase_margin | loop | at least 60 | deg | 97.165 met | 96.547 met | 101.49 met |
+| shaper_phase_margin | loop | at least 60 | deg | 92.6 met | 91.939 met | 91.731 met |
+| peaking | pulse | 150 to 350 | ns | 232.49 met | 256.99 met | 246.42 met |
+| baseline_return | pulse | at most 1 | % | 0.043948 met | 0.033236 met | 0.057501 met |
+| output_sink_margin | dcop | at least 0.05 | V | 0.81782 met | 0.35076 met | 0.67104 met |
 | function_tt | function | at most 0 |  | 0 met | 0 met | 0 met |
 | function | function | at most 0 |  | 0 met | 0 met | 0 met |
 
@@ -29,20 +29,20 @@ Every row is met at every crossing.
 
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
-| csa_pm_deg | 99.417 | 99.145 | 107.22 |
-| csa_crossover_hz | 1.5375e+07 | 1.4188e+07 | 1.1258e+07 |
-| csa_loop_gain_lf | 261.3 | 260.95 | 83.57 |
-| shaper_pm_deg | 94.227 | 95.233 | 94.284 |
-| shaper_crossover_hz | 5.3119e+06 | 4.7844e+06 | 4.6186e+06 |
-| shaper_loop_gain_lf | 221.82 | 215.53 | 139.58 |
+| csa_pm_deg | 97.165 | 96.547 | 101.49 |
+| csa_crossover_hz | 1.1293e+07 | 1.0028e+07 | 8.4667e+06 |
+| csa_loop_gain_lf | 252.28 | 295.62 | 128.03 |
+| shaper_pm_deg | 92.6 | 91.939 | 91.731 |
+| shaper_crossover_hz | 5.0238e+06 | 4.7051e+06 | 4.5608e+06 |
+| shaper_loop_gain_lf | 153.53 | 221.72 | 137.62 |
 
 ## Shaper pulse, bench pulse
 
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
-| peaking_ns | 253.09 | 280.6 | 264.8 |
-| return_pct | 0.1058 | 0.11756 | 0.12345 |
-| peak_mv | 238.76 | 239.08 | 256.11 |
+| peaking_ns | 232.49 | 256.99 | 246.42 |
+| return_pct | 0.043948 | 0.033236 | 0.057501 |
+| peak_mv | 233.14 | 231.95 | 258.75 |
 
 ## Discriminator, bench disc
 
@@ -82,58 +82,156 @@ Every row is met at every crossing.
 
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
-| lsb_na | 3.7622 | 3.7518 | 3.6593 |
-| span_down_mv | 40.374 | 40.412 | 39.197 |
-| span_up_mv | 40.211 | 39.952 | 39.185 |
-| step_min_lsb | 0.96642 | 0.97574 | 0.96527 |
-| fixed_ua | 0.63688 | 0.55074 | 0.64212 |
-| current_ua | 0.90994 | 0.82093 | 0.91313 |
+| lsb_na | 62.689 | 60.317 | 60.727 |
+| span_down_mv | 49.931 | 48.089 | 48.41 |
+| span_up_mv | 48.804 | 46.91 | 47.234 |
+| step_min_lsb | 0.71868 | 0.78151 | 0.77477 |
+| fixed_ua | 15.078 | 8.1066 | 12.044 |
+| current_ua | 38.092 | 23.839 | 31.688 |
 
 ## Bias and operating point, bench dcop
 
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
-| v1_csa_v | 1.4385 | 1.0298 | 1.1928 |
-| v1_shaper_v | 1.4378 | 1.0289 | 1.1926 |
-| lvl_v | 1.4381 | 1.0305 | 1.1917 |
-| baseline_v | 1.2716 | 0.87351 | 1.001 |
-| feedback_gate_line_v | 1.76 | 1.3227 | 1.4402 |
-| resistor_gate_line_v | 0.78826 | 0.32889 | 0.64352 |
-| output_gate_line_v | 0.73974 | 0.2999 | 0.58448 |
-| coupled_gate_v | 0.8056 | 0.34963 | 0.66416 |
-| coupled_gate_offset_mv | 17.308 | 20.714 | 20.625 |
-| x_offset_mv | 0.039121 | 0.030475 | 0.010961 |
-| hold_line_v | 1.1945 | 0.68972 | 0.96821 |
-| hold_current_na | 1.0613 | 1.1228 | 1.0976 |
-| preshift_v | 0.16617 | 0.15536 | 0.19162 |
-| v1_difference_mv | -0.74031 | -0.97451 | -0.22556 |
-| csa_m1_margin_v | 0.14599 | 0.12187 | 0.09518 |
-| csa_m2_margin_v | 0.15413 | 0.20388 | 0.033753 |
-| csa_m3_margin_v | 0.92233 | 0.33614 | 0.57747 |
-| csa_m4_margin_v | 0.11526 | 0.17463 | 0.12316 |
-| shaper_m1_margin_v | 0.15333 | 0.12739 | 0.10978 |
-| shaper_m2_margin_v | 0.31862 | 0.35818 | 0.22179 |
-| shaper_m3_margin_v | 0.75608 | 0.18041 | 0.38643 |
-| shaper_m4_margin_v | 0.11406 | 0.17263 | 0.12134 |
-| feedback_mirror_margin_v | 0.17539 | 0.24283 | 0.12578 |
-| replica_sink_margin_v | 0.70161 | 0.21968 | 0.53645 |
-| output_diode_sink_margin_v | 0.65295 | 0.19084 | 0.47725 |
-| bias_pmos_mirror_margin_v | 1.1986 | 0.81559 | 0.86594 |
-| bias_level_sink_margin_v | 1.1403 | 0.65451 | 0.83081 |
-| bias_cascode_sink_margin_v | 0.90291 | 0.42803 | 0.62547 |
-| rd_kohm | 146.35 | 160.95 | 169.61 |
-| ri_kohm | 314.33 | 360.19 | 355.32 |
-| csa_down_room_v | 0.63827 | 0.11147 | 0.30132 |
-| shaper_up_room_v | 0.15239 | 0.16601 | 0.011998 |
+| v1_csa_v_code0 | 1.4369 | 1.034 | 1.1951 |
+| v1_shaper_v_code0 | 1.4375 | 1.0344 | 1.1957 |
+| x_v_code0 | 1.4375 | 1.0344 | 1.1957 |
+| lvl_v_code0 | 1.438 | 1.0305 | 1.1916 |
+| baseline_v_code0 | 0.94488 | 0.73473 | 0.83476 |
+| lift_v_code0 | 1.4376 | 1.0344 | 1.1958 |
+| feedback_gate_line_v_code0 | 1.7585 | 1.3268 | 1.4424 |
+| resistor_gate_line_v_code0 | 0.82286 | 0.36695 | 0.68336 |
+| output_gate_line_v_code0 | 0.90512 | 0.46009 | 0.77865 |
+| coupled_gate_v_code0 | 0.84021 | 0.3877 | 0.704 |
+| hold_line_v_code0 | 1.2291 | 0.72778 | 1.008 |
+| coupled_gate_offset_mv_code0 | 17.38 | 20.757 | 20.67 |
+| x_offset_mv_code0 | -0.032898 | -0.011992 | -0.033134 |
+| preshift_v_code0 | 0.49265 | 0.29963 | 0.36098 |
+| v1_difference_mv_code0 | 0.58865 | 0.37443 | 0.65166 |
+| hold_current_na_code0 | 1.061 | 1.1226 | 1.0973 |
+| csa_m1_margin_v_code0 | 0.1392 | 0.146 | 0.13609 |
+| csa_m2_margin_v_code0 | 0.21801 | 0.23704 | 0.065402 |
+| csa_m3_margin_v_code0 | 1.0123 | 0.48517 | 0.69378 |
+| csa_m4_margin_v_code0 | 0.077769 | 0.10332 | 0.077519 |
+| shaper_m1_margin_v_code0 | 0.16068 | 0.15891 | 0.15893 |
+| shaper_m2_margin_v_code0 | 0.6917 | 0.5253 | 0.40732 |
+| shaper_m3_margin_v_code0 | 0.52317 | 0.18779 | 0.33581 |
+| shaper_m4_margin_v_code0 | 0.074189 | 0.1007 | 0.074506 |
+| csa_bleed_margin_v_code0 | 0.99424 | 0.63969 | 0.67095 |
+| shaper_bleed_margin_v_code0 | 0.9732 | 0.62704 | 0.64859 |
+| feedback_mirror_margin_v_code0 | 0.17695 | 0.2387 | 0.1235 |
+| replica_sink_margin_v_code0 | 0.73622 | 0.25775 | 0.57629 |
+| output_diode_sink_margin_v_code0 | 0.81834 | 0.35103 | 0.67143 |
+| preshift_source_margin_v_code0 | 0.40223 | 0.46942 | 0.27467 |
+| preshift_return_margin_v_code0 | 0.71188 | 0.51464 | 0.57645 |
+| scale_source_margin_v_code0 | 0.31294 | 0.3243 | 0.16918 |
+| dac_sink_margin_v_code0 | 0.82515 | 0.53323 | 0.62807 |
+| diode_feed_margin_v_code0 | 0.39237 | 0.41457 | 0.25496 |
+| bias_pmos_mirror_margin_v_code0 | 1.1986 | 0.81559 | 0.86594 |
+| bias_level_sink_margin_v_code0 | 1.1402 | 0.65443 | 0.83075 |
+| bias_level_copy_sink_margin_v_code0 | 1.1634 | 0.67153 | 0.85431 |
+| bias_cascode_sink_margin_v_code0 | 1.0713 | 0.5775 | 0.75658 |
+| bleed_feed_sink_margin_v_code0 | 0.49523 | 0.13756 | 0.17137 |
+| rd_kohm_code0 | 158.87 | 168.44 | 179.97 |
+| ri_kohm_code0 | 317.75 | 348 | 359.95 |
+| csa_down_room_v_code0 | 0.69008 | 0.18849 | 0.3713 |
+| shaper_up_room_v_code0 | 0.4157 | 0.2493 | 0.13132 |
+| output_diode_sink_margin_v | 0.81782..0.81834 | 0.35076..0.35103 | 0.67104..0.67143 |
+| v1_csa_v_code32 | 1.4369 | 1.034 | 1.1951 |
+| v1_shaper_v_code32 | 1.4373 | 1.0342 | 1.1956 |
+| x_v_code32 | 1.4373 | 1.0342 | 1.1956 |
+| lvl_v_code32 | 1.438 | 1.0305 | 1.1916 |
+| baseline_v_code32 | 0.99666 | 0.78312 | 0.87929 |
+| lift_v_code32 | 1.4373 | 1.0342 | 1.1956 |
+| feedback_gate_line_v_code32 | 1.7585 | 1.3268 | 1.4424 |
+| resistor_gate_line_v_code32 | 0.82286 | 0.36695 | 0.68336 |
+| output_gate_line_v_code32 | 0.90486 | 0.45996 | 0.77848 |
+| coupled_gate_v_code32 | 0.84021 | 0.3877 | 0.704 |
+| hold_line_v_code32 | 1.2291 | 0.72778 | 1.008 |
+| coupled_gate_offset_mv_code32 | 17.367 | 20.752 | 20.662 |
+| x_offset_mv_code32 | -0.019857 | -0.0078212 | -0.025321 |
+| preshift_v_code32 | 0.44064 | 0.25111 | 0.31629 |
+| v1_difference_mv_code32 | 0.35359 | 0.2436 | 0.49667 |
+| hold_current_na_code32 | 1.061 | 1.1226 | 1.0973 |
+| csa_m1_margin_v_code32 | 0.1392 | 0.146 | 0.13609 |
+| csa_m2_margin_v_code32 | 0.21801 | 0.23704 | 0.065402 |
+| csa_m3_margin_v_code32 | 1.0123 | 0.48517 | 0.69378 |
+| csa_m4_margin_v_code32 | 0.077769 | 0.10332 | 0.077519 |
+| shaper_m1_margin_v_code32 | 0.15837 | 0.15688 | 0.15669 |
+| shaper_m2_margin_v_code32 | 0.64184 | 0.47862 | 0.3646 |
+| shaper_m3_margin_v_code32 | 0.57462 | 0.23581 | 0.38001 |
+| shaper_m4_margin_v_code32 | 0.074599 | 0.10123 | 0.074929 |
+| csa_bleed_margin_v_code32 | 0.99424 | 0.63969 | 0.67095 |
+| shaper_bleed_margin_v_code32 | 0.97535 | 0.62898 | 0.65072 |
+| feedback_mirror_margin_v_code32 | 0.17695 | 0.2387 | 0.1235 |
+| replica_sink_margin_v_code32 | 0.73622 | 0.25775 | 0.57629 |
+| output_diode_sink_margin_v_code32 | 0.81808 | 0.3509 | 0.67126 |
+| preshift_source_margin_v_code32 | 0.40249 | 0.46956 | 0.27484 |
+| preshift_return_margin_v_code32 | 0.76366 | 0.56303 | 0.62098 |
+| scale_source_margin_v_code32 | 0.3132 | 0.32444 | 0.16935 |
+| dac_sink_margin_v_code32 | 1.1866 | 0.61203 | 0.74955 |
+| diode_feed_margin_v_code32 | 0.39263 | 0.4147 | 0.25514 |
+| bias_pmos_mirror_margin_v_code32 | 1.1986 | 0.81559 | 0.86594 |
+| bias_level_sink_margin_v_code32 | 1.1402 | 0.65443 | 0.83075 |
+| bias_level_copy_sink_margin_v_code32 | 1.1634 | 0.67153 | 0.85431 |
+| bias_cascode_sink_margin_v_code32 | 1.0713 | 0.5775 | 0.75658 |
+| bleed_feed_sink_margin_v_code32 | 0.49523 | 0.13756 | 0.17137 |
+| rd_kohm_code32 | 159.13 | 168.58 | 180.14 |
+| ri_kohm_code32 | 318.12 | 348.21 | 360.19 |
+| csa_down_room_v_code32 | 0.69008 | 0.18849 | 0.3713 |
+| shaper_up_room_v_code32 | 0.36584 | 0.20262 | 0.088603 |
+| v1_csa_v_code63 | 1.4369 | 1.034 | 1.1951 |
+| v1_shaper_v_code63 | 1.4371 | 1.0341 | 1.1954 |
+| x_v_code63 | 1.4371 | 1.0341 | 1.1954 |
+| lvl_v_code63 | 1.438 | 1.0305 | 1.1916 |
+| baseline_v_code63 | 1.0473 | 0.83029 | 0.923 |
+| lift_v_code63 | 1.4371 | 1.0341 | 1.1954 |
+| feedback_gate_line_v_code63 | 1.7585 | 1.3268 | 1.4424 |
+| resistor_gate_line_v_code63 | 0.82286 | 0.36695 | 0.68336 |
+| output_gate_line_v_code63 | 0.9046 | 0.45982 | 0.77826 |
+| coupled_gate_v_code63 | 0.84021 | 0.3877 | 0.704 |
+| hold_line_v_code63 | 1.2291 | 0.72778 | 1.008 |
+| coupled_gate_offset_mv_code63 | 17.353 | 20.748 | 20.653 |
+| x_offset_mv_code63 | -0.0067412 | -0.0038663 | -0.015328 |
+| preshift_v_code63 | 0.38981 | 0.20381 | 0.27238 |
+| v1_difference_mv_code63 | 0.11945 | 0.12014 | 0.29967 |
+| hold_current_na_code63 | 1.061 | 1.1226 | 1.0973 |
+| csa_m1_margin_v_code63 | 0.1392 | 0.146 | 0.13609 |
+| csa_m2_margin_v_code63 | 0.21801 | 0.23704 | 0.065402 |
+| csa_m3_margin_v_code63 | 1.0123 | 0.48517 | 0.69378 |
+| csa_m4_margin_v_code63 | 0.077769 | 0.10332 | 0.077519 |
+| shaper_m1_margin_v_code63 | 0.15603 | 0.15485 | 0.15427 |
+| shaper_m2_margin_v_code63 | 0.5932 | 0.43317 | 0.32282 |
+| shaper_m3_margin_v_code63 | 0.62489 | 0.28265 | 0.42342 |
+| shaper_m4_margin_v_code63 | 0.074989 | 0.10169 | 0.075325 |
+| csa_bleed_margin_v_code63 | 0.99424 | 0.63969 | 0.67095 |
+| shaper_bleed_margin_v_code63 | 0.97753 | 0.63094 | 0.653 |
+| feedback_mirror_margin_v_code63 | 0.17695 | 0.2387 | 0.1235 |
+| replica_sink_margin_v_code63 | 0.73622 | 0.25775 | 0.57629 |
+| output_diode_sink_margin_v_code63 | 0.81782 | 0.35076 | 0.67104 |
+| preshift_source_margin_v_code63 | 0.40275 | 0.46969 | 0.27506 |
+| preshift_return_margin_v_code63 | 0.81425 | 0.6102 | 0.66469 |
+| scale_source_margin_v_code63 | 0.31346 | 0.32457 | 0.16957 |
+| dac_sink_margin_v_code63 | 1.1861 | 0.61201 | 0.74936 |
+| diode_feed_margin_v_code63 | 0.39289 | 0.41484 | 0.25535 |
+| bias_pmos_mirror_margin_v_code63 | 1.1986 | 0.81559 | 0.86594 |
+| bias_level_sink_margin_v_code63 | 1.1402 | 0.65443 | 0.83075 |
+| bias_level_copy_sink_margin_v_code63 | 1.1634 | 0.67153 | 0.85431 |
+| bias_cascode_sink_margin_v_code63 | 1.0713 | 0.5775 | 0.75658 |
+| bleed_feed_sink_margin_v_code63 | 0.49523 | 0.13756 | 0.17137 |
+| rd_kohm_code63 | 159.4 | 168.72 | 180.35 |
+| ri_kohm_code63 | 318.5 | 348.42 | 360.5 |
+| csa_down_room_v_code63 | 0.69008 | 0.18849 | 0.3713 |
+| shaper_up_room_v_code63 | 0.3172 | 0.15717 | 0.046818 |
 
 ## Channel hit decisions, bench function
 
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
-| baseline_v | 1.2716 | 0.87351 | 1.001 |
-| hit0 | 2.7128e-06 | 5.826e-06 | 7.3382e-05 |
-| hit1 | 5.5881e-06 | 1.4552e-05 | 0.00013128 |
-| hit2 | 1.9815 | 1.6261 | 1.6207 |
-| hit3 | 1.9926 | 1.6606 | 1.6262 |
-| hit4 | 2.0399 | 1.6789 | 1.6495 |
+| baseline_v | 0.99666 | 0.78312 | 0.87929 |
+| hit0 | 2.94e-06 | 6.1611e-06 | 7.6084e-05 |
+| hit1 | 7.2449e-06 | 1.7234e-05 | 0.00015842 |
+| hit2 | 1.9813 | 1.6268 | 1.6217 |
+| hit3 | 1.9941 | 1.6496 | 1.6469 |
+| hit4 | 2.0172 | 1.6344 | 1.6779 |
 | errors | 0 | 0 | 0 |

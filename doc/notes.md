@@ -33,11 +33,36 @@ Figures in this section come from `signoff sim` runs of the schematic at the cor
 - **Slow bias lines at ff.** bp and the DAC's gate line start at vdd and come down through lvt NMOS filter resistors whose gates sit at vdd, so each starts near cut-off. At ff the baseline is last more than 1 mV off after about 627 us, against 335 us at tt. That is inside the 1000 us limit, and we left the filters as they are.
 - **Startup bench read a dead shaper as settled.** With the shaper's source bias tied to vss, the channel from its operating point is as dead as after the ramp, so the comparison alone found both equal within 0.2 %. The bench now refuses to call a channel settled whose operating point gives a 10 fC peak under 15 mV, half the nominal, and that copy reads 2000 us, the end of its record.
 
+## Trim path and the amplifier's load
+
+The trim path used to put its pre-shift and DAC current into S, through Ri, so it made 40 to 44 % of the output noise power and moved Ri's operating point with the code. Ri now returns to LIFT, which Rlift (25 kOhm of poly) holds one pre-shift above SH, and every DC current of the trim path enters or leaves LIFT. A current noise at LIFT reaches the output with the transimpedance Rlift, flat down to DC, rather than Ri's. The aims were ENC at most 450 e at the worst corner and code, and a gain within 2.60 to 3.40 mV/fC at every corner and code. Each attempt below was run with the noise and linearity benches at codes 0, 32 and 63.
+
+| Attempt | Trim path's share of output noise power | ENC (e) | Gain (mV/fC) |
+|---|---|---|---|
+| Fixed source into S (before) | 43 % at tt, 45 % at ff_rchigh | 498 tt, 604 to 641 ff_rchigh | 2.59 to 3.52 |
+| LIFT, source copying its diode 4:1 through a gate filter | 53 % at tt | 519 tt | not run |
+| LIFT, 1:1 source with no filter | 25 % at tt | 410 tt | not run |
+| As above, full-scale return copied 1:1 | 16 % at tt, 19 % at ff_rchigh | 374 tt, 439 ff_rchigh | 2.59 to 3.22 |
+| As above, with the bleed in the amplifier | 19 to 20 % at tt, 22 to 23 % at ff_rchigh | 334 tt, 384 to 392 ff_rchigh | 2.63 to 3.29 |
+
+The last row is the design as it stands. The ENC and gain aims are met, and the trim path's share stays above our own 10 % row, so that row is listed in signoff/pending. The share rose in the last row only because the amplifier's noise fell.
+
+- **Filter kT/C on the source's gate.** A noise voltage on the pre-shift source's gate reaches SH with a gain of 2 P / Vov, about 5, down to DC. A gate filter of a few pF therefore put its kT/C straight into the band and gave 25 % of the output noise power alone. The source now copies its diode 1:1 with no filter.
+- **Full-scale return with gain.** The PMOS copy that returns the DAC's full scale to LIFT first copied 21 units into a diode and scaled it up ninefold, which copied the units' noise with gain (10 % of the power). It now copies all 189 units 1:1.
+- **Mirror ratios off by the width bins.** The return copies first had other finger widths than their diodes and ran 9 % high and 33 % low, which put 2.3 uA of net current into the shaper output and moved S 4.7 mV below V1. Every copy now has its diode's finger width, since the models are binned by width, and S sits within 1.3 mV of V1.
+- **Baseline floor at ss.** With Rlift / Rp near 0.8 the baseline at ss and code 0 came to 0.64 V by hand analysis, under what the shaper's NMOS cascode and the discriminator need. Rlift / Rp is 0.65, and the baseline there is 0.66 V.
+- **Source out of saturation on the peak.** LIFT follows 0.93 of the shaper output, so a source at M1's density would leave saturation on 80 fC at ff. The source is 120/4 um at an overdrive near 0.11 V and keeps 0.25 V at rest at ff.
+- **Load noise above the input's.** M4 gave 14.6 % of the output noise power against M1's 11.5 %. A bleed NMOS with 18.5 kOhm of poly degeneration takes 32.5 uA at M1's drain, so M2, M3 and M4 carry 7.5 uA and M4 keeps its overdrive. Its gate comes from one finger of the bleed with thirteen resistor units in series, fed from the bias unit, so the bleed is an exact multiple of the unit.
+- **Cascode gate on a poly drop.** bp was a poly drop below a copy of V1, so the CSA's M2 had -30 mV of margin at ff_rchigh. bp now comes from a copy of M1 at half its density with a narrow copy of M2 above it, and M2 keeps 65 mV there.
+- **Stale fault patch.** The patch of the fault shaper_bias_grounded still named the shaper's ports before ifb was added, so `git apply --check` refused it. It now names the ports as they stand.
+
 ## Kit and simulator
 
 - **No model for a 0.42 um finger.** An nfet_01v8_lvt of W = 8.4 um with nf = 20 gave "could not find a valid modelname", since each finger sits on the bin edge. Mr uses 0.84 um fingers.
 - **NaN operating point at ss.** An nfet_01v8 of 0.42/20 um gives NaN near Vds = 0 at ss 0 C. Long resistors use W = 0.5 um.
 - **Corner shift scales with width.** The kit scales its corner threshold shift by each device's width, so ratioed devices of unequal width drift apart over corners. The discriminator's offset moved by 1 mV until every ratioed device there became a repeated unit.
+- **A missed row of our own stopped the main job.** `signoff sim` exits with 1 when any row is missed, so `make channel` stopped before its plot once trim_noise_share was added. scripts/channel.py now reads the run with the same check as the tables and lists the missed rows.
+- **A row's spread was not parsed.** A row judged at three codes prints its spread after its worst value, which scripts/crossings.py refused. It now checks that the worst value is an end of the spread and that the count outside agrees with the verdict.
 - **Bench faults.** The strip source's AC value swamped both Tian runs until the loop bench silenced it, and a vector defined before the first analysis in the DAC bench was not visible inside the loop.
 
 ## Discriminator

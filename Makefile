@@ -1,15 +1,18 @@
 CONFIG = signoff/cedra.toml
+CORE_CONFIG = signoff/cedra_core.toml
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup channel test signoff dcop noise-table crossings startup-runs clean
+.PHONY: setup channel test signoff layout layout-png dcop noise-table crossings startup-runs clean
 
 # SETUP
 setup:
 	bash scripts/setup.sh
 
 # MAIN JOB
-channel: setup
+channel: setup layout
 	$(PYTHON) scripts/channel.py
 	$(PYTHON) scripts/plot_pulses.py build/channel/spec/linearity/tt doc/pulse.png
 
@@ -17,24 +20,35 @@ channel: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# LAYOUT OF THE CORE
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: setup
+	mkdir -p build/layout
+	for cell in cedra_amp cedra_fb; do $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || { cat build/layout/$$cell.log; exit 1; }; test -s build/layout/$$cell.gds || { echo "layout: $$cell.gds was not written"; exit 1; }; done
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout doc/layout.png
+
 # SIGN-OFF
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 # OPERATING POINT
-dcop: setup
+dcop: setup layout
 	$(PYTHON) scripts/dcop_table.py doc/operating_point.md
 
 # NOISE BY BLOCK AND DEVICE
-noise-table: setup
+noise-table: setup layout
 	$(PYTHON) scripts/noise_table.py doc/noise.md
 
 # CROSSINGS OUTSIDE THE LOCKED CORNERS
-crossings: setup
+crossings: setup layout
 	$(PYTHON) scripts/crossings.py doc/crossings.md
 
 # START-UP UNDER MISMATCH AND LEAKAGE
-startup-runs: setup
+startup-runs: setup layout
 	$(PYTHON) scripts/startup_runs.py doc/startup.md
 
 clean:

@@ -1,11 +1,13 @@
-CEDRA dcop: operating point and headroom of the channel at trim codes 0, 32 and 63
+CEDRA dcop: operating point of the channel at trim codes 0, 32 and 63
 Vdd vdd 0 {vdd}
 .include benches/channel.inc
 
 .control
 
 * NODES AND DEVICES
-* Each line pairs a figure with the node or the device that it reads.
+* Each line pairs a figure with the node or the device that it reads. The drawn cells, cedra_amp and
+* cedra_fb, are read at their labelled nets only, since extraction renumbers their devices. Their
+* device margins are in the margins bench, which runs on the schematic.
 set levels = ( v1_csa_v in )
 set levels = ( $levels v1_shaper_v xchannel.s )
 set levels = ( $levels x_v xchannel.x )
@@ -13,22 +15,17 @@ set levels = ( $levels lvl_v xchannel.lvl )
 set levels = ( $levels baseline_v xchannel.sh )
 set levels = ( $levels lift_v xchannel.lift )
 set levels = ( $levels feedback_gate_line_v xchannel.xcsa.xfb.line )
+set levels = ( $levels csa_input_drain_v xchannel.xcsa.xamp.d1 )
+set levels = ( $levels csa_source_drain_v xchannel.xcsa.xamp.d4 )
+set levels = ( $levels csa_bleed_source_v xchannel.xcsa.xamp.sb )
+set levels = ( $levels shaper_input_drain_v xchannel.xshaper.xamp.d1 )
+set levels = ( $levels shaper_source_drain_v xchannel.xshaper.xamp.d4 )
+set levels = ( $levels shaper_bleed_source_v xchannel.xshaper.xamp.sb )
 set levels = ( $levels resistor_gate_line_v xchannel.xshaper.xnet.gate )
 set levels = ( $levels output_gate_line_v xchannel.xshaper.xnet.shgate )
 set levels = ( $levels coupled_gate_v xchannel.xshaper.xnet.xgate )
 set levels = ( $levels hold_line_v xchannel.xshaper.xnet.hold )
-set margins = ( csa_m1_margin_v m.xchannel.xcsa.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt )
-set margins = ( $margins csa_m2_margin_v m.xchannel.xcsa.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt )
-set margins = ( $margins csa_m3_margin_v m.xchannel.xcsa.xamp.xm3.msky130_fd_pr__nfet_01v8 )
-set margins = ( $margins csa_m4_margin_v m.xchannel.xcsa.xamp.xm4.msky130_fd_pr__nfet_01v8 )
-set margins = ( $margins shaper_m1_margin_v m.xchannel.xshaper.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt )
-set margins = ( $margins shaper_m2_margin_v m.xchannel.xshaper.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt )
-set margins = ( $margins shaper_m3_margin_v m.xchannel.xshaper.xamp.xm3.msky130_fd_pr__nfet_01v8 )
-set margins = ( $margins shaper_m4_margin_v m.xchannel.xshaper.xamp.xm4.msky130_fd_pr__nfet_01v8 )
-set margins = ( $margins csa_bleed_margin_v m.xchannel.xcsa.xamp.xmb.msky130_fd_pr__nfet_01v8_lvt )
-set margins = ( $margins shaper_bleed_margin_v m.xchannel.xshaper.xamp.xmb.msky130_fd_pr__nfet_01v8_lvt )
-set margins = ( $margins feedback_mirror_margin_v m.xchannel.xcsa.xfb.xmp.msky130_fd_pr__pfet_01v8 )
-set margins = ( $margins replica_sink_margin_v m.xchannel.xshaper.xnet.xnrep.msky130_fd_pr__nfet_01v8 )
+set margins = ( replica_sink_margin_v m.xchannel.xshaper.xnet.xnrep.msky130_fd_pr__nfet_01v8 )
 set margins = ( $margins output_diode_sink_margin_v m.xchannel.xshaper.xnet.xndio.msky130_fd_pr__nfet_01v8 )
 set margins = ( $margins preshift_source_margin_v m.xchannel.xdac.xpreshift_source.msky130_fd_pr__pfet_01v8_lvt )
 set margins = ( $margins preshift_return_margin_v m.xchannel.xdac.xpreshift_return.msky130_fd_pr__nfet_01v8 )
@@ -48,12 +45,6 @@ set ri_follower = m.xchannel.xshaper.xnet.xmri2.msky130_fd_pr__pfet_01v8_lvt
 
 * FIGURES ALSO PRINTED WITHOUT THE CODE
 set judged = ( output_diode_sink_margin_v )
-
-* OUTPUT SWINGS
-* The shaper swing is 80 fC at the largest gain the specification allows. The code's own shift is
-* already in the operating point.
-let csa_swing = 0.4
-let shaper_swing = 80 * 3.45e-3
 
 let supply = @vdd[dc]
 foreach code 0 32 63
@@ -100,11 +91,6 @@ foreach code 0 32 63
   let rd_kohm = 1e-3 / (@{$rd_fixed}[gds] + @{$rd_follower}[gds] + @{$rd_follower}[gm])
   let ri_kohm = 1e-3 / (@{$ri_fixed}[gds] + @{$ri_follower}[gds] + @{$ri_follower}[gm])
   set figures = ( $figures rd_kohm ri_kohm )
-
-  * HEADROOM OF THE OUTPUT SWINGS
-  let csa_down_room_v = csa_m3_margin_v + csa_m4_margin_v - csa_swing
-  let shaper_up_room_v = shaper_m2_margin_v - shaper_swing
-  set figures = ( $figures csa_down_room_v shaper_up_room_v )
 
   * PRINT
   * A failed let keeps the old value, so each figure starts from no value.

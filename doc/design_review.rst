@@ -175,8 +175,8 @@ The first transistor cut was then reviewed by simulation, at the crossings of th
    * - F14
      - Row output_gate_level passes while its sink is in triode, and the dcop bench reads devices by instance name.
      - Breaks the headroom checks
-     - Our own row output_sink_margin judges the sink's own margin at every code. The device names in the dcop bench remain until the core is drawn.
-     - Row output_sink_margin at five corners and three codes. Item dcop-drawn-names in signoff/pending.
+     - Our own row output_sink_margin judges the sink's own margin at every code. With the core drawn, the dcop bench reads cedra_amp and cedra_fb at their labelled nets only (d1, d4, sb and line), and their device margins come from the margins bench, which `make dcop` runs on the schematic.
+     - Row output_sink_margin at five corners and three codes, on the extracted core. doc/operating_point.md from `make dcop`.
    * - F15
      - One round of work held three architecture changes.
      - Degrades the schedule

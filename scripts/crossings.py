@@ -293,7 +293,7 @@ def table(outcomes, crossings=CROSSINGS, benches=BENCHES):
     # ROWS
     lines += ["", "## Rows", ""]
     if schematic == {True}:
-        lines.append("Every row was judged on the schematic.")
+        lines.append("Every row was judged on the schematic, as signoff calls a run in which any block is not drawn. The drawn core, cedra_amp and cedra_fb, ran from its extraction.")
     elif schematic == {False}:
         lines.append("Every row was judged on the extracted netlists.")
     else:

@@ -3,7 +3,7 @@ set -euo pipefail
 
 # SYSTEM TOOLS
 missing=()
-for tool in ngspice make; do
+for tool in ngspice make magic; do
     command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then

@@ -1,6 +1,6 @@
 # CEDRA
 
-CEDRA is a SKY130 hard macro for one readout channel of a silicon strip tracker. A charge-sensitive amplifier (CSA) integrates the charge of a strip of up to 2 pF, a first-order CR-RC shaper turns its step into a pulse of about 260 ns peaking time, and a continuous-time discriminator compares the pulse with a threshold and drives the hit bit. A 6-bit current DAC moves the shaper baseline so that every channel of a chip fires at the same charge after production trim. Every block is a hand-written SPICE subcircuit in `cells/`, and the first cut runs as transistors at every corner.
+CEDRA is a SKY130 hard macro for one readout channel of a silicon strip tracker. A charge-sensitive amplifier (CSA) integrates the charge of a strip of up to 2 pF, a first-order CR-RC shaper turns its step into a pulse of about 260 ns peaking time, and a continuous-time discriminator compares the pulse with a threshold and drives the hit bit. A 6-bit current DAC moves the shaper baseline so that every channel of a chip fires at the same charge after production trim. Every block is a hand-written SPICE subcircuit in `cells/`. The core, the amplifier cedra_amp and the feedback cell cedra_fb, is drawn by two Magic Tcl scripts in `layout/`, and every row is judged with the core extracted and the other blocks as schematics.
 
 ```
                Cf (MIM, 206 fF)
@@ -21,31 +21,33 @@ Ri returns to LIFT rather than to SH. Rlift, 25 kOhm of poly, holds LIFT one pre
 
 ## Results
 
-From `signoff run signoff/cedra.toml` on 2026-12-23, at the five corners of the locked limits: ss (1.62 V, 0 C, res and cap high), ss_rclow (ss transistors, 1.62 V, 0 C, res and cap low), tt (1.8 V, 27 C), ff (1.98 V, 70 C, res and cap low) and ff_rchigh (ff transistors, 1.62 V, 70 C, res and cap high). No block is drawn yet, so every figure comes from the schematic with estimated wire loads. Gain, INL, ENC, the trim path's noise share and the sink margin are judged at trim codes 0, 32 and 63, given in that order. The other rows run at code 32.
+From `signoff run signoff/cedra.toml` on 2026-12-23, at the five corners of the locked limits: ss (1.62 V, 0 C, res and cap high), ss_rclow (ss transistors, 1.62 V, 0 C, res and cap low), tt (1.8 V, 27 C), ff (1.98 V, 70 C, res and cap low) and ff_rchigh (ff transistors, 1.62 V, 70 C, res and cap high). Every figure comes from runs with the core, cedra_amp and cedra_fb, extracted from its layout, and the shaper network, DAC, discriminator and bias as schematics. Gain, INL, ENC, the trim path's noise share and the sink margin are judged at trim codes 0, 32 and 63, given in that order. The other rows run at code 32.
 
 | Row | Limit | ss | ss_rclow | tt | ff | ff_rchigh |
 |---|---|---|---|---|---|---|
 | Hit errors at 0, 0.5, 2, 10, 80 fC | 0 | 0 | 0 | 0 | 0 | 0 |
-| Start-up settling (us) | at most 1000 | 320 | 326 | 240 | 200 | 240 |
-| Gain (mV/fC) | 2.55 to 3.45 | 2.629 / 2.632 / 2.633 | 3.217 / 3.218 / 3.223 | 2.908 / 2.938 / 2.967 | 3.254 / 3.268 / 3.285 | 2.627 / 2.656 / 2.673 |
-| INL over 0.5 to 80 fC (% of full scale) | at most 2 | 1.42 / 1.43 / 1.42 | 1.58 / 1.59 / 1.55 | 1.30 / 1.08 / 1.11 | 0.44 / 0.44 / 0.45 | 0.51 / 0.55 / 0.47 |
-| ENC with 2 pF (e) | at most 600 | 318 / 316 / 318 | 292 / 291 / 309 | 335 / 333 / 333 | 367 / 365 / 366 | 392 / 389 / 384 |
-| Peaking time (ns) | 150 to 350 | 253 | 187 | 241 | 251 | 319 |
-| Return 3 us after 80 fC (% of peak) | at most 1 | 0.02 | 0.03 | 0.04 | 0.06 | 0.07 |
-| CSA phase margin (deg) | at least 60 | 95 | 97 | 97 | 101 | 99 |
-| Shaper phase margin (deg) | at least 60 | 93 | 92 | 92 | 92 | 93 |
+| Start-up settling (us) | at most 1000 | 325 | 328 | 260 | 200 | 225 |
+| Gain (mV/fC) | 2.55 to 3.45 | 2.625 / 2.627 / 2.629 | 3.217 / 3.218 / 3.223 | 2.912 / 2.941 / 2.971 | 3.259 / 3.273 / 3.290 | 2.625 / 2.655 / 2.670 |
+| INL over 0.5 to 80 fC (% of full scale) | at most 2 | 1.45 / 1.46 / 1.46 | 1.55 / 1.60 / 1.57 | 1.30 / 1.11 / 1.12 | 0.42 / 0.41 / 0.44 | 0.42 / 0.47 / 0.48 |
+| ENC with 2 pF (e) | at most 600 | 320 / 319 / 321 | 293 / 293 / 310 | 335 / 334 / 334 | 366 / 365 / 365 | 392 / 384 / 384 |
+| Peaking time (ns) | 150 to 350 | 257 | 191 | 245 | 255 | 321 |
+| Return 3 us after 80 fC (% of peak) | at most 1 | 0.06 | 0.07 | 0.07 | 0.09 | 0.10 |
+| CSA phase margin (deg) | at least 60 | 95 | 97 | 97 | 102 | 99 |
+| Shaper phase margin (deg) | at least 60 | 92 | 91 | 92 | 91 | 92 |
 | DAC span down / up (mV) | at least 32 | 53.0 / 51.6 | 39.7 / 38.7 | 49.5 / 48.4 | 45.9 / 44.7 | 59.4 / 58.4 |
 | Smallest DAC step (LSB) | at least 0 | 0.82 | 0.82 | 0.70 | 0.87 | 0.58 |
-| Power at 1.8 V (uW) | at most 250 | | | 243.6 | | |
-| Second 80 fC peak 5 us later (% of the first), our own row | 97 to 103 | 98.4 | 87.4 (missed) | 100.7 | 101.9 | 101.5 |
-| Saturation margin of Ri's output-side sink (V), our own row | at least 0.05 | 0.141 / 0.141 / 0.141 | 0.140 / 0.140 / 0.140 | 0.562 / 0.562 / 0.562 | 1.028 / 1.028 / 1.028 | 0.672 / 0.672 / 0.672 |
-| Trim path's share of the output noise power (%), our own row | at most 10 | 20.2 / 19.3 / 20.2 (missed) | 12.9 / 12.5 / 14.2 (missed) | 19.8 / 19.1 / 19.3 (missed) | 17.9 / 17.2 / 17.2 (missed) | 22.6 / 21.5 / 21.7 (missed) |
+| Power at 1.8 V (uW) | at most 250 |  |  | 243.6 |  |  |
+| Second 80 fC peak 5 us later (% of the first), our own row | 97 to 103 | 98.6 | 88.1 (missed) | 100.8 | 102.0 | 101.6 |
+| Saturation margin of Ri's output-side sink (V), our own row | at least 0.05 | 0.140 / 0.140 / 0.140 | 0.139 / 0.139 / 0.139 | 0.562 / 0.562 / 0.561 | 1.029 / 1.029 / 1.029 | 0.673 / 0.673 / 0.673 |
+| Trim path's share of the output noise power (%), our own row | at most 10 | 20.3 / 19.3 / 20.2 (missed) | 13.1 / 12.7 / 14.4 (missed) | 20.0 / 19.3 / 19.5 (missed) | 18.3 / 17.6 / 17.6 (missed) | 23.0 / 21.9 / 22.1 (missed) |
 
-Over 20 mismatch samples at tt, the trimmed offset is at most 0.51 fC against 0.8 fC (0.01 to 3.9 fC before trim), the smallest DAC step is 0.55 LSB, and the gain spread is 0.67 %, inside the 1 % stretch row. The worst ENC is 392 e, inside our aim of 450 e that leaves room for extraction, and the 300 e stretch row is missed at every corner but ss_rclow. The row model_agreement has no bench yet, our own row repeat_80fc is missed at ss_rclow, and the trim path still makes 13 to 23 % of the output noise power against our own 10 %. The run ends in SIGNOFF OPEN, and signoff/pending lists every open item with its reason. The two planted faults, trim bits 1 and 2 swapped and the shaper's source bias grounded, are caught by dac_monotonic and startup. `make dcop` gives every device margin at the five corners, two more crossings and the three codes (doc/operating_point.md).
+Over 20 mismatch samples at tt, the trimmed offset is at most 0.48 fC against 0.8 fC (0.01 to 2.9 fC before trim), the smallest DAC step is 0.61 LSB, and the gain spread is 0.58 %, inside the 1 % stretch row. Extraction moved the gain by under 0.3 % and the ENC by under 1 % at every corner and code, since Cf is drawn about 5 % small to take up its extracted fringe (doc/notes.md, Layout of the core). The worst ENC is 392 e, inside our aim of 450 e that leaves room for extraction of the rest, and the 300 e stretch row is met only at ss_rclow and codes 0 and 32. The row model_agreement has no bench yet, our own row repeat_80fc is missed at ss_rclow, and the trim path still makes 13 to 23 % of the output noise power against our own 10 %. The run ends in SIGNOFF OPEN, and signoff/pending lists every open item with its reason. The two planted faults, trim bits 1 and 2 swapped and the shaper's source bias grounded, are caught by dac_monotonic and startup. `make dcop` gives every device margin at the five corners, two more crossings and the three codes (doc/operating_point.md), on the schematic.
+
+`signoff run signoff/cedra_core.toml` on the same day passes DRC, LVS and extraction of both drawn cells (cedra_amp 1330 um2 with 217.7 fF of wiring, cedra_fb 2124 um2 with 123.8 fF), and its planted fault, the contact between Mf's gate and the gate line left out, is caught by lvs. Its one row, the CSA phase margin with 2 pF at the input, reads 94.8 to 101.7 degrees over the five corners, and it stays open in signoff/pending because signoff counts the undrawn blocks of its bench as schematics.
 
 ## Commands
 
-The main job sets up a fresh machine and runs the channel at typical. It prints the figures of every bench and writes `doc/pulse.png`, the shaper pulses for 0.5 to 80 fC:
+The main job sets up a fresh machine, draws the core and runs the channel at typical with the core extracted. It prints the figures of every bench and writes `doc/pulse.png`, the shaper pulses for 0.5 to 80 fC:
 
     make channel
 
@@ -53,16 +55,17 @@ The tests of the measurement package and the trim procedure:
 
     make test
 
-Both commands run `scripts/setup.sh` first, which installs what is missing (ngspice and make from Debian, numpy, pytest and matplotlib from PyPI). The project also needs `signoff`, the sign-off command installed on this machine, and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/cedra.toml` judges every row at every corner, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests and the whole signoff run and prints signoff/pending. The whole signoff run took 11 minutes on 8 cores on 2026-12-23.
+Both commands run `scripts/setup.sh` first, which installs what is missing (ngspice and make from Debian, numpy, pytest and matplotlib from PyPI). The project also needs `signoff`, the sign-off command installed on this machine, and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/cedra.toml` judges every row at every corner, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests, builds the layout, runs `signoff run signoff/cedra_core.toml` (DRC, LVS, extraction and the CSA's phase margin on the drawn core) and the whole channel's signoff run, and prints signoff/pending. Magic, from Debian where it is missing, draws the core. `make layout` writes its GDS under build/layout, and every make target that simulates builds it first. The channel's signoff run took 21 minutes on 8 cores on 2026-12-23 with the core extracted, and the core's run under a minute.
 
 Longer runs are make targets whose results are committed, each with its generator in `scripts/`:
 
 | Target | Writes | What it runs |
 |---|---|---|
-| `make dcop` | doc/operating_point.md | Operating point and headroom at codes 0, 32 and 63, at the five corners and two more crossings |
-| `make noise-table` | doc/noise.md | Share of the output noise power by block and by device at codes 0, 32 and 63, at tt and ff_rchigh, with the ENC |
+| `make dcop` | doc/operating_point.md | Operating point, device margins and headroom at codes 0, 32 and 63, at the five corners and two more crossings, on the schematic |
+| `make noise-table` | doc/noise.md | Share of the output noise power by block and by device at codes 0, 32 and 63, at tt and ff_rchigh, with the ENC, on the schematic |
 | `make startup-runs` | doc/startup.md | 100 fA into Rd's coupled gate at tt and ss_rclow, and start-up over nine mismatch samples at ss_rclow |
 | `make crossings` | doc/crossings.md | Each block's shortest bench at the three crossings that the five corners leave out |
+| `make layout-png` | doc/layout.png | The drawn core rendered from the built GDS by KLayout's Python module (scripts/layout_png.py) |
 
 ## Layout of the project
 
@@ -72,5 +75,6 @@ Longer runs are make targets whose results are committed, each with its generato
 | benches | ngspice decks, one for each bench of signoff/cedra.toml, and `sources.inc` with the bench's sources around the channel pins |
 | cedra | Python measurements (peak, peaking time, return, INL fit, ENC, DAC steps, phase margin, repeat ratio, start-up settling) and the trim procedure |
 | tests | pytest tests, with their own inputs and the planted faults' patches in tests/cases |
-| signoff | The locked limits, the project's configuration and the pending list |
-| doc | Datasheet, design notes, design review and generated tables |
+| layout | One Magic Tcl script a drawn cell, placing the kit's device generators and wiring them. `make layout` writes the GDS under build/layout. |
+| signoff | The locked limits, the two configurations (cedra.toml for the channel, cedra_core.toml for the drawn core) and the pending list |
+| doc | Datasheet, design notes, design review, generated tables and the picture of the core (`make layout-png`, scripts/layout_png.py) |

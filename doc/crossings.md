@@ -12,16 +12,16 @@ Where a figure is a row of the specification or one of our own, signoff judges i
 
 ## Rows
 
-Every row was judged on the schematic.
+Every row was judged on the schematic, as signoff calls a run in which any block is not drawn. The drawn core, cedra_amp and cedra_fb, ran from its extraction.
 Every row is met at every crossing.
 
 | Row | Bench | Limit | Unit | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|---|---|---|
-| csa_phase_margin | loop | at least 60 | deg | 97.165 met | 96.547 met | 101.49 met |
-| shaper_phase_margin | loop | at least 60 | deg | 92.6 met | 91.939 met | 91.731 met |
-| peaking | pulse | 150 to 350 | ns | 232.49 met | 256.99 met | 246.42 met |
-| baseline_return | pulse | at most 1 | % | 0.043948 met | 0.033236 met | 0.057501 met |
-| output_sink_margin | dcop | at least 0.05 | V | 0.81782 met | 0.35076 met | 0.67104 met |
+| csa_phase_margin | loop | at least 60 | deg | 97.106 met | 96.347 met | 101.89 met |
+| shaper_phase_margin | loop | at least 60 | deg | 92.107 met | 91.439 met | 91.26 met |
+| peaking | pulse | 150 to 350 | ns | 234.66 met | 261.09 met | 250.52 met |
+| baseline_return | pulse | at most 1 | % | 0.079768 met | 0.065034 met | 0.091734 met |
+| output_sink_margin | dcop | at least 0.05 | V | 0.81876 met | 0.34974 met | 0.67195 met |
 | function_tt | function | at most 0 |  | 0 met | 0 met | 0 met |
 | function | function | at most 0 |  | 0 met | 0 met | 0 met |
 
@@ -29,20 +29,20 @@ Every row is met at every crossing.
 
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
-| csa_pm_deg | 97.165 | 96.547 | 101.49 |
-| csa_crossover_hz | 1.1293e+07 | 1.0028e+07 | 8.4667e+06 |
-| csa_loop_gain_lf | 252.28 | 295.62 | 128.03 |
-| shaper_pm_deg | 92.6 | 91.939 | 91.731 |
-| shaper_crossover_hz | 5.0238e+06 | 4.7051e+06 | 4.5608e+06 |
-| shaper_loop_gain_lf | 153.53 | 221.72 | 137.62 |
+| csa_pm_deg | 97.106 | 96.347 | 101.89 |
+| csa_crossover_hz | 1.0042e+07 | 8.899e+06 | 7.4835e+06 |
+| csa_loop_gain_lf | 258.31 | 291.56 | 125 |
+| shaper_pm_deg | 92.107 | 91.439 | 91.26 |
+| shaper_crossover_hz | 4.8694e+06 | 4.5375e+06 | 4.4135e+06 |
+| shaper_loop_gain_lf | 161.62 | 210.93 | 141.56 |
 
 ## Shaper pulse, bench pulse
 
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
-| peaking_ns | 232.49 | 256.99 | 246.42 |
-| return_pct | 0.043948 | 0.033236 | 0.057501 |
-| peak_mv | 233.14 | 231.95 | 258.75 |
+| peaking_ns | 234.66 | 261.09 | 250.52 |
+| return_pct | 0.079768 | 0.065034 | 0.091734 |
+| peak_mv | 233.67 | 231.89 | 259.21 |
 
 ## Discriminator, bench disc
 
@@ -93,145 +93,124 @@ Every row is met at every crossing.
 
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
-| v1_csa_v_code0 | 1.4369 | 1.034 | 1.1951 |
-| v1_shaper_v_code0 | 1.4375 | 1.0344 | 1.1957 |
-| x_v_code0 | 1.4375 | 1.0344 | 1.1957 |
+| v1_csa_v_code0 | 1.4379 | 1.033 | 1.196 |
+| v1_shaper_v_code0 | 1.4385 | 1.0333 | 1.1966 |
+| x_v_code0 | 1.4385 | 1.0333 | 1.1966 |
 | lvl_v_code0 | 1.438 | 1.0305 | 1.1916 |
-| baseline_v_code0 | 0.94488 | 0.73473 | 0.83476 |
-| lift_v_code0 | 1.4376 | 1.0344 | 1.1958 |
-| feedback_gate_line_v_code0 | 1.7585 | 1.3268 | 1.4424 |
+| baseline_v_code0 | 0.94584 | 0.7337 | 0.83569 |
+| lift_v_code0 | 1.4385 | 1.0334 | 1.1967 |
+| feedback_gate_line_v_code0 | 1.7508 | 1.3362 | 1.4366 |
+| csa_input_drain_v_code0 | 1.6998 | 1.3274 | 1.3195 |
+| csa_source_drain_v_code0 | 0.37324 | 0.48169 | 0.436 |
+| csa_bleed_source_v_code0 | 0.61227 | 0.56608 | 0.53377 |
+| shaper_input_drain_v_code0 | 1.6786 | 1.3147 | 1.2969 |
+| shaper_source_drain_v_code0 | 0.36966 | 0.47906 | 0.43299 |
+| shaper_bleed_source_v_code0 | 0.61214 | 0.566 | 0.53363 |
 | resistor_gate_line_v_code0 | 0.82286 | 0.36695 | 0.68336 |
-| output_gate_line_v_code0 | 0.90512 | 0.46009 | 0.77865 |
+| output_gate_line_v_code0 | 0.90606 | 0.45907 | 0.77955 |
 | coupled_gate_v_code0 | 0.84021 | 0.3877 | 0.704 |
 | hold_line_v_code0 | 1.2291 | 0.72778 | 1.008 |
-| coupled_gate_offset_mv_code0 | 17.38 | 20.757 | 20.67 |
-| x_offset_mv_code0 | -0.032898 | -0.011992 | -0.033134 |
-| preshift_v_code0 | 0.49265 | 0.29963 | 0.36098 |
-| v1_difference_mv_code0 | 0.58865 | 0.37443 | 0.65166 |
+| coupled_gate_offset_mv_code0 | 17.372 | 20.76 | 20.665 |
+| x_offset_mv_code0 | -0.025561 | -0.015451 | -0.028346 |
+| preshift_v_code0 | 0.49265 | 0.29963 | 0.36097 |
+| v1_difference_mv_code0 | 0.58785 | 0.37654 | 0.65601 |
 | hold_current_na_code0 | 1.061 | 1.1226 | 1.0973 |
-| csa_m1_margin_v_code0 | 0.1392 | 0.146 | 0.13609 |
-| csa_m2_margin_v_code0 | 0.21801 | 0.23704 | 0.065402 |
-| csa_m3_margin_v_code0 | 1.0123 | 0.48517 | 0.69378 |
-| csa_m4_margin_v_code0 | 0.077769 | 0.10332 | 0.077519 |
-| shaper_m1_margin_v_code0 | 0.16068 | 0.15891 | 0.15893 |
-| shaper_m2_margin_v_code0 | 0.6917 | 0.5253 | 0.40732 |
-| shaper_m3_margin_v_code0 | 0.52317 | 0.18779 | 0.33581 |
-| shaper_m4_margin_v_code0 | 0.074189 | 0.1007 | 0.074506 |
-| csa_bleed_margin_v_code0 | 0.99424 | 0.63969 | 0.67095 |
-| shaper_bleed_margin_v_code0 | 0.9732 | 0.62704 | 0.64859 |
-| feedback_mirror_margin_v_code0 | 0.17695 | 0.2387 | 0.1235 |
 | replica_sink_margin_v_code0 | 0.73622 | 0.25775 | 0.57629 |
-| output_diode_sink_margin_v_code0 | 0.81834 | 0.35103 | 0.67143 |
-| preshift_source_margin_v_code0 | 0.40223 | 0.46942 | 0.27467 |
-| preshift_return_margin_v_code0 | 0.71188 | 0.51464 | 0.57645 |
-| scale_source_margin_v_code0 | 0.31294 | 0.3243 | 0.16918 |
-| dac_sink_margin_v_code0 | 0.82515 | 0.53323 | 0.62807 |
-| diode_feed_margin_v_code0 | 0.39237 | 0.41457 | 0.25496 |
+| output_diode_sink_margin_v_code0 | 0.81927 | 0.35002 | 0.67233 |
+| preshift_source_margin_v_code0 | 0.4013 | 0.47044 | 0.27376 |
+| preshift_return_margin_v_code0 | 0.71284 | 0.51361 | 0.57737 |
+| scale_source_margin_v_code0 | 0.31201 | 0.32532 | 0.16828 |
+| dac_sink_margin_v_code0 | 0.82593 | 0.53262 | 0.6285 |
+| diode_feed_margin_v_code0 | 0.39143 | 0.41559 | 0.25405 |
 | bias_pmos_mirror_margin_v_code0 | 1.1986 | 0.81559 | 0.86594 |
 | bias_level_sink_margin_v_code0 | 1.1402 | 0.65443 | 0.83075 |
 | bias_level_copy_sink_margin_v_code0 | 1.1634 | 0.67153 | 0.85431 |
 | bias_cascode_sink_margin_v_code0 | 1.0713 | 0.5775 | 0.75658 |
 | bleed_feed_sink_margin_v_code0 | 0.49523 | 0.13756 | 0.17137 |
-| rd_kohm_code0 | 158.87 | 168.44 | 179.97 |
-| ri_kohm_code0 | 317.75 | 348 | 359.95 |
-| csa_down_room_v_code0 | 0.69008 | 0.18849 | 0.3713 |
-| shaper_up_room_v_code0 | 0.4157 | 0.2493 | 0.13132 |
-| output_diode_sink_margin_v | 0.81782..0.81834 | 0.35076..0.35103 | 0.67104..0.67143 |
-| v1_csa_v_code32 | 1.4369 | 1.034 | 1.1951 |
-| v1_shaper_v_code32 | 1.4373 | 1.0342 | 1.1956 |
-| x_v_code32 | 1.4373 | 1.0342 | 1.1956 |
+| rd_kohm_code0 | 157.78 | 169.62 | 178.94 |
+| ri_kohm_code0 | 316.27 | 349.68 | 358.56 |
+| output_diode_sink_margin_v | 0.81876..0.81927 | 0.34974..0.35002 | 0.67195..0.67233 |
+| v1_csa_v_code32 | 1.4379 | 1.033 | 1.196 |
+| v1_shaper_v_code32 | 1.4383 | 1.0332 | 1.1965 |
+| x_v_code32 | 1.4382 | 1.0332 | 1.1965 |
 | lvl_v_code32 | 1.438 | 1.0305 | 1.1916 |
-| baseline_v_code32 | 0.99666 | 0.78312 | 0.87929 |
-| lift_v_code32 | 1.4373 | 1.0342 | 1.1956 |
-| feedback_gate_line_v_code32 | 1.7585 | 1.3268 | 1.4424 |
+| baseline_v_code32 | 0.99763 | 0.78208 | 0.88022 |
+| lift_v_code32 | 1.4383 | 1.0332 | 1.1965 |
+| feedback_gate_line_v_code32 | 1.7508 | 1.3362 | 1.4366 |
+| csa_input_drain_v_code32 | 1.6998 | 1.3274 | 1.3195 |
+| csa_source_drain_v_code32 | 0.37324 | 0.48169 | 0.436 |
+| csa_bleed_source_v_code32 | 0.61227 | 0.56608 | 0.53377 |
+| shaper_input_drain_v_code32 | 1.6808 | 1.3167 | 1.2991 |
+| shaper_source_drain_v_code32 | 0.37007 | 0.4796 | 0.43341 |
+| shaper_bleed_source_v_code32 | 0.61215 | 0.56602 | 0.53364 |
 | resistor_gate_line_v_code32 | 0.82286 | 0.36695 | 0.68336 |
-| output_gate_line_v_code32 | 0.90486 | 0.45996 | 0.77848 |
+| output_gate_line_v_code32 | 0.9058 | 0.45893 | 0.77939 |
 | coupled_gate_v_code32 | 0.84021 | 0.3877 | 0.704 |
 | hold_line_v_code32 | 1.2291 | 0.72778 | 1.008 |
-| coupled_gate_offset_mv_code32 | 17.367 | 20.752 | 20.662 |
-| x_offset_mv_code32 | -0.019857 | -0.0078212 | -0.025321 |
-| preshift_v_code32 | 0.44064 | 0.25111 | 0.31629 |
-| v1_difference_mv_code32 | 0.35359 | 0.2436 | 0.49667 |
+| coupled_gate_offset_mv_code32 | 17.362 | 20.755 | 20.659 |
+| x_offset_mv_code32 | -0.015425 | -0.010089 | -0.021712 |
+| preshift_v_code32 | 0.44062 | 0.25111 | 0.31628 |
+| v1_difference_mv_code32 | 0.35298 | 0.24525 | 0.50116 |
 | hold_current_na_code32 | 1.061 | 1.1226 | 1.0973 |
-| csa_m1_margin_v_code32 | 0.1392 | 0.146 | 0.13609 |
-| csa_m2_margin_v_code32 | 0.21801 | 0.23704 | 0.065402 |
-| csa_m3_margin_v_code32 | 1.0123 | 0.48517 | 0.69378 |
-| csa_m4_margin_v_code32 | 0.077769 | 0.10332 | 0.077519 |
-| shaper_m1_margin_v_code32 | 0.15837 | 0.15688 | 0.15669 |
-| shaper_m2_margin_v_code32 | 0.64184 | 0.47862 | 0.3646 |
-| shaper_m3_margin_v_code32 | 0.57462 | 0.23581 | 0.38001 |
-| shaper_m4_margin_v_code32 | 0.074599 | 0.10123 | 0.074929 |
-| csa_bleed_margin_v_code32 | 0.99424 | 0.63969 | 0.67095 |
-| shaper_bleed_margin_v_code32 | 0.97535 | 0.62898 | 0.65072 |
-| feedback_mirror_margin_v_code32 | 0.17695 | 0.2387 | 0.1235 |
 | replica_sink_margin_v_code32 | 0.73622 | 0.25775 | 0.57629 |
-| output_diode_sink_margin_v_code32 | 0.81808 | 0.3509 | 0.67126 |
-| preshift_source_margin_v_code32 | 0.40249 | 0.46956 | 0.27484 |
-| preshift_return_margin_v_code32 | 0.76366 | 0.56303 | 0.62098 |
-| scale_source_margin_v_code32 | 0.3132 | 0.32444 | 0.16935 |
-| dac_sink_margin_v_code32 | 1.1866 | 0.61203 | 0.74955 |
-| diode_feed_margin_v_code32 | 0.39263 | 0.4147 | 0.25514 |
+| output_diode_sink_margin_v_code32 | 0.81902 | 0.34987 | 0.67216 |
+| preshift_source_margin_v_code32 | 0.40155 | 0.47059 | 0.27393 |
+| preshift_return_margin_v_code32 | 0.76463 | 0.56199 | 0.62191 |
+| scale_source_margin_v_code32 | 0.31226 | 0.32547 | 0.16844 |
+| dac_sink_margin_v_code32 | 1.1884 | 0.6119 | 0.75037 |
+| diode_feed_margin_v_code32 | 0.39169 | 0.41573 | 0.25422 |
 | bias_pmos_mirror_margin_v_code32 | 1.1986 | 0.81559 | 0.86594 |
 | bias_level_sink_margin_v_code32 | 1.1402 | 0.65443 | 0.83075 |
 | bias_level_copy_sink_margin_v_code32 | 1.1634 | 0.67153 | 0.85431 |
 | bias_cascode_sink_margin_v_code32 | 1.0713 | 0.5775 | 0.75658 |
 | bleed_feed_sink_margin_v_code32 | 0.49523 | 0.13756 | 0.17137 |
-| rd_kohm_code32 | 159.13 | 168.58 | 180.14 |
-| ri_kohm_code32 | 318.12 | 348.21 | 360.19 |
-| csa_down_room_v_code32 | 0.69008 | 0.18849 | 0.3713 |
-| shaper_up_room_v_code32 | 0.36584 | 0.20262 | 0.088603 |
-| v1_csa_v_code63 | 1.4369 | 1.034 | 1.1951 |
-| v1_shaper_v_code63 | 1.4371 | 1.0341 | 1.1954 |
-| x_v_code63 | 1.4371 | 1.0341 | 1.1954 |
+| rd_kohm_code32 | 158.04 | 169.77 | 179.11 |
+| ri_kohm_code32 | 316.64 | 349.89 | 358.8 |
+| v1_csa_v_code63 | 1.4379 | 1.033 | 1.196 |
+| v1_shaper_v_code63 | 1.438 | 1.0331 | 1.1963 |
+| x_v_code63 | 1.438 | 1.0331 | 1.1963 |
 | lvl_v_code63 | 1.438 | 1.0305 | 1.1916 |
-| baseline_v_code63 | 1.0473 | 0.83029 | 0.923 |
-| lift_v_code63 | 1.4371 | 1.0341 | 1.1954 |
-| feedback_gate_line_v_code63 | 1.7585 | 1.3268 | 1.4424 |
+| baseline_v_code63 | 1.0482 | 0.82925 | 0.92394 |
+| lift_v_code63 | 1.438 | 1.0331 | 1.1963 |
+| feedback_gate_line_v_code63 | 1.7508 | 1.3362 | 1.4366 |
+| csa_input_drain_v_code63 | 1.6998 | 1.3274 | 1.3195 |
+| csa_source_drain_v_code63 | 0.37324 | 0.48169 | 0.436 |
+| csa_bleed_source_v_code63 | 0.61227 | 0.56608 | 0.53377 |
+| shaper_input_drain_v_code63 | 1.683 | 1.3186 | 1.3013 |
+| shaper_source_drain_v_code63 | 0.37046 | 0.48006 | 0.43381 |
+| shaper_bleed_source_v_code63 | 0.61216 | 0.56603 | 0.53365 |
 | resistor_gate_line_v_code63 | 0.82286 | 0.36695 | 0.68336 |
-| output_gate_line_v_code63 | 0.9046 | 0.45982 | 0.77826 |
+| output_gate_line_v_code63 | 0.90555 | 0.4588 | 0.77917 |
 | coupled_gate_v_code63 | 0.84021 | 0.3877 | 0.704 |
 | hold_line_v_code63 | 1.2291 | 0.72778 | 1.008 |
-| coupled_gate_offset_mv_code63 | 17.353 | 20.748 | 20.653 |
-| x_offset_mv_code63 | -0.0067412 | -0.0038663 | -0.015328 |
-| preshift_v_code63 | 0.38981 | 0.20381 | 0.27238 |
-| v1_difference_mv_code63 | 0.11945 | 0.12014 | 0.29967 |
+| coupled_gate_offset_mv_code63 | 17.352 | 20.75 | 20.651 |
+| x_offset_mv_code63 | -0.0052349 | -0.0050069 | -0.013222 |
+| preshift_v_code63 | 0.38979 | 0.20382 | 0.27236 |
+| v1_difference_mv_code63 | 0.11925 | 0.12145 | 0.30415 |
 | hold_current_na_code63 | 1.061 | 1.1226 | 1.0973 |
-| csa_m1_margin_v_code63 | 0.1392 | 0.146 | 0.13609 |
-| csa_m2_margin_v_code63 | 0.21801 | 0.23704 | 0.065402 |
-| csa_m3_margin_v_code63 | 1.0123 | 0.48517 | 0.69378 |
-| csa_m4_margin_v_code63 | 0.077769 | 0.10332 | 0.077519 |
-| shaper_m1_margin_v_code63 | 0.15603 | 0.15485 | 0.15427 |
-| shaper_m2_margin_v_code63 | 0.5932 | 0.43317 | 0.32282 |
-| shaper_m3_margin_v_code63 | 0.62489 | 0.28265 | 0.42342 |
-| shaper_m4_margin_v_code63 | 0.074989 | 0.10169 | 0.075325 |
-| csa_bleed_margin_v_code63 | 0.99424 | 0.63969 | 0.67095 |
-| shaper_bleed_margin_v_code63 | 0.97753 | 0.63094 | 0.653 |
-| feedback_mirror_margin_v_code63 | 0.17695 | 0.2387 | 0.1235 |
 | replica_sink_margin_v_code63 | 0.73622 | 0.25775 | 0.57629 |
-| output_diode_sink_margin_v_code63 | 0.81782 | 0.35076 | 0.67104 |
-| preshift_source_margin_v_code63 | 0.40275 | 0.46969 | 0.27506 |
-| preshift_return_margin_v_code63 | 0.81425 | 0.6102 | 0.66469 |
-| scale_source_margin_v_code63 | 0.31346 | 0.32457 | 0.16957 |
-| dac_sink_margin_v_code63 | 1.1861 | 0.61201 | 0.74936 |
-| diode_feed_margin_v_code63 | 0.39289 | 0.41484 | 0.25535 |
+| output_diode_sink_margin_v_code63 | 0.81876 | 0.34974 | 0.67195 |
+| preshift_source_margin_v_code63 | 0.40181 | 0.47072 | 0.27415 |
+| preshift_return_margin_v_code63 | 0.81523 | 0.60916 | 0.66563 |
+| scale_source_margin_v_code63 | 0.31252 | 0.3256 | 0.16866 |
+| dac_sink_margin_v_code63 | 1.1879 | 0.61188 | 0.75018 |
+| diode_feed_margin_v_code63 | 0.39194 | 0.41586 | 0.25444 |
 | bias_pmos_mirror_margin_v_code63 | 1.1986 | 0.81559 | 0.86594 |
 | bias_level_sink_margin_v_code63 | 1.1402 | 0.65443 | 0.83075 |
 | bias_level_copy_sink_margin_v_code63 | 1.1634 | 0.67153 | 0.85431 |
 | bias_cascode_sink_margin_v_code63 | 1.0713 | 0.5775 | 0.75658 |
 | bleed_feed_sink_margin_v_code63 | 0.49523 | 0.13756 | 0.17137 |
-| rd_kohm_code63 | 159.4 | 168.72 | 180.35 |
-| ri_kohm_code63 | 318.5 | 348.42 | 360.5 |
-| csa_down_room_v_code63 | 0.69008 | 0.18849 | 0.3713 |
-| shaper_up_room_v_code63 | 0.3172 | 0.15717 | 0.046818 |
+| rd_kohm_code63 | 158.3 | 169.91 | 179.33 |
+| ri_kohm_code63 | 317.01 | 350.1 | 359.11 |
 
 ## Channel hit decisions, bench function
 
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
-| baseline_v | 0.99666 | 0.78312 | 0.87929 |
-| hit0 | 2.94e-06 | 6.1611e-06 | 7.6084e-05 |
-| hit1 | 7.2449e-06 | 1.7234e-05 | 0.00015842 |
-| hit2 | 1.9813 | 1.6268 | 1.6217 |
-| hit3 | 1.9941 | 1.6496 | 1.6469 |
-| hit4 | 2.0172 | 1.6344 | 1.6779 |
+| baseline_v | 0.99763 | 0.78208 | 0.88022 |
+| hit0 | 2.9392e-06 | 6.1647e-06 | 7.6055e-05 |
+| hit1 | 7.3122e-06 | 1.7129e-05 | 0.00015839 |
+| hit2 | 1.982 | 1.6239 | 1.6202 |
+| hit3 | 1.9902 | 1.6537 | 1.6263 |
+| hit4 | 2.041 | 1.6702 | 1.6627 |
 | errors | 0 | 0 | 0 |

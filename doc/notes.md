@@ -58,7 +58,7 @@ The last row is the design as it stands. The ENC and gain aims are met, and the 
 
 ## Kit and simulator
 
-- **No model for a 0.42 um finger.** An nfet_01v8_lvt of W = 8.4 um with nf = 20 gave "could not find a valid modelname", since each finger sits on the bin edge. Mr uses 0.84 um fingers.
+- **No model for a 0.42 um finger.** An nfet_01v8_lvt of W = 8.4 um with nf = 20 gave "could not find a valid modelname", since each finger sits on the bin edge. Mr first used 0.84 um fingers, but the models are binned by width, so that Mr was not eight Mf units. It is now eight separate 0.42 um units (nf = 1), which find their model as Mf does.
 - **NaN operating point at ss.** An nfet_01v8 of 0.42/20 um gives NaN near Vds = 0 at ss 0 C. Long resistors use W = 0.5 um.
 - **Corner shift scales with width.** The kit scales its corner threshold shift by each device's width, so ratioed devices of unequal width drift apart over corners. The discriminator's offset moved by 1 mV until every ratioed device there became a repeated unit.
 - **A missed row of our own stopped the main job.** `signoff sim` exits with 1 when any row is missed, so `make channel` stopped before its plot once trim_noise_share was added. scripts/channel.py now reads the run with the same check as the tables and lists the missed rows.
@@ -82,3 +82,26 @@ The last row is the design as it stands. The ENC and gain aims are met, and the 
 - **Samples that fire with no charge.** Seven of twenty samples fire at rest at mid code, so a charge search over 0 to 16 fC had no edge. The search spans -16 to 16 fC, and with a negative charge a sample counts as firing only while its hit stays high through the dip.
 - **Code on the trip point.** Taking the lowest code that fires at 1 fC could place the baseline on the discriminator's trip point, where the channel fires at rest. The search keeps the highest code that stays quiet at 1 fC.
 - **Mismatch draw changed by the simulator mode.** The kit draws different mismatch under ngbehavior=hsa, so the trim session sets the same options as signoff's own decks.
+
+## Layout of the core
+
+We draw cedra_amp and cedra_fb with layout/cedra_amp.tcl and layout/cedra_fb.tcl, which place the kit's generators in batch Magic and wire them in plain paint. `signoff run signoff/cedra_core.toml --only drc,lvs,pex` on 2026-12-23 gave the figures below.
+
+| Cell | Size | Area | Wiring capacitance | DRC | LVS |
+|---|---|---|---|---|---|
+| cedra_amp | 36.0 x 37.0 um | 1330 um2 | 217.7 fF | clean | 7 devices and 8 ports match |
+| cedra_fb | 62.3 x 34.1 um | 2124 um2 | 123.8 fF | clean | 18 devices and 6 ports match |
+
+- **Cf as two units in a ring of dummies.** The kit's MIM generator wires an array only along its columns (tconnect and bconnect join the units of a column when ny is above 1), and two generated frames side by side fail capm.2a and met4.2. We generate one 4 x 3 array with neither connection and take the two middle units of the middle row as Cf. The ten dummies short their plates on metal4, join on metal3 around the ring and go to vss. Cf's plates leave the ring on metal4 in the channels between units.
+- **Cf read high after extraction.** Two 7.02 um units give the 206 fF of the former 10 x 10 um unit, but extraction adds 10.4 fF between in and out beside them, which would have lowered the gain by 5 % and left ff_rchigh under 2.55 mV/fC. The units are now 6.83 um, so the drawn and extracted Cf together come back to 206 fF. The linearity bench at ff_rchigh on the extracted core then gives 2.625 to 2.670 mV/fC over the three codes, against 2.627 to 2.673 on the schematic.
+- **Mr's fingers.** Mr was four 0.84 um fingers while Mf is one 0.42 um finger. It is now eight separate Mf units in the interdigitated row (dummy, Mr 1 to 4, Mz 1 to 3, Mf, Mz 4 to 6, Mr 5 to 8, dummy), and the gain at tt moved by under 0.01 %.
+- **Mf's gate contact.** Mf is generated with no gate contact, and one mcon drawn in its own step joins its gate to the line, so the planted fault mf_gate_contact finds no second path.
+- **Crowded corners on the resistor ring.** Contact rows on all four sides of a resistor's guard ring (`viagl`, `viagr`, `viagt` and `viagb` at 100) put corner contacts too close together, and Magic found 12 errors (mcon.2 and met1.1). A ring needs its contact row on one side only, and the resistors use the bottom row.
+- **Folded bleed resistors read high.** We first drew each 36 um bleed resistor as two 18 um segments joined in metal. LVS merged them and passed, but every segment carries its own contact head, so each resistor extracted about 2.7 % above a 36 um replica unit and the bleed no longer carried exactly 26 bias units. Each bleed resistor is now a two-finger snake from the generator, with the single pair of heads of a replica unit.
+- **Snake length.** A snake of two 17.5 um fingers, which the generator counts as 36 um, extracted as 30.97 um, because the generator's finger length includes the heads. A generator length of 20.01 um extracts as 35.99 um.
+- **Snake lengths off grid.** Generator lengths of 20.005 and 20.015 um extracted as 36.155 and 36.175 um, 0.2 um long, because half a finger lands off the 10 nm grid. We use lengths in whole multiples of 10 nm.
+- **The MIM array's frame.** The FIXED_BBOX of a generated MIM array is that of its last unit, not of the array, so the script reads the array's size from `select bbox` of the placed instance.
+- **The CSA input's own capacitance.** The net `in` carries 17.3 fF in cedra_amp, almost all of it the fringe of M1's own fingers, and 4.7 fF to vss in cedra_fb. Both are small beside the 2 pF strip.
+- **Device names lost in the noise table.** With the core extracted, M1 and M4 become one device a finger under extraction's own names, so the noise table's leading devices lost M1, which makes 22 % of the output noise power, and showed Mf as x16. `make noise-table` now runs on the schematic, and the signoff run judges the ENC on the extracted core (392 e at worst, against 392 e on the schematic).
+- **Device margins on drawn cells.** The dcop bench read the margins of cedra_amp and cedra_fb by instance name, which extraction renumbers. It now reads their labelled nets (d1, d4, sb and line), and the margins bench, which `make dcop` runs on the schematic, reads their devices.
+

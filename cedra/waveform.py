@@ -126,9 +126,10 @@ def check_sim(stdout, stderr, returncode, where):
     unmeasured = [line for line in lines if line.startswith("row ") and ", not measured" in line]
     if unmeasured:
         raise DataError(f"{where}: {unmeasured[0][:400]}")
-    missed = [line for line in lines if line.startswith("row ") and ", missed" in line]
+    missed = [line[4:].split(",")[0] for line in lines if line.startswith("row ") and ", missed" in line]
     if returncode not in (0, 1) or returncode == 1 and not missed:
         raise DataError(f"{where}: signoff exited with {returncode}: {lines[-1][:400]}")
+    return missed
 
 
 def read_code_figures(path, codes, judged=()):

@@ -13,13 +13,12 @@ def main():
     result = subprocess.run(command, capture_output=True, text=True)
     print(result.stdout, end="")
     try:
-        check_sim(result.stdout, result.stderr, result.returncode, "signoff sim")
+        missed = check_sim(result.stdout, result.stderr, result.returncode, "signoff sim")
     except DataError as error:
         sys.exit(f"channel: {error}")
 
     # MISSED ROWS
     # A missed row is a result of the run, listed in signoff/pending, and signoff run judges it.
-    missed = [line.split(",")[0][4:] for line in result.stdout.splitlines() if line.startswith("row ") and ", missed" in line]
     if missed:
         print(f"channel: rows missed at tt: {', '.join(missed)}")
 

@@ -67,8 +67,8 @@ MISSED = MET.replace("met on the schematic: 0.358836", "missed on the schematic:
 
 
 def test_sim_met_and_missed_rows_are_read():
-    check_sim(MET, "", 0, "dcop")
-    check_sim(MISSED, "", 1, "dcop")
+    assert check_sim(MET, "", 0, "dcop") == []
+    assert check_sim(MISSED, "", 1, "dcop") == ["output_sink_margin"]
 
 
 @pytest.mark.parametrize(

@@ -50,6 +50,28 @@ proc strip {x l nf k} {
     return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
 }
 
+# A device folded into two rows. Outer bars carry d1 on the even strips and inner bars the
+# other terminal on the odd strips, and the lower inner bar runs on to reach.
+proc folded {l nf y outer inner reach spokes} {
+    global d1_x
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [strip 0 $l $nf $k]
+        set offset [expr {$k % 2 == 0 ? $outer : $inner}]
+        via1 $x [expr {$y - $offset}]
+        via1 $x [expr {$y + $offset}]
+    }
+    set even [expr {$nf - $nf % 2}]
+    set odd [expr {$nf - 1 + $nf % 2}]
+    set last [expr {[strip 0 $l $nf $even] + 0.16}]
+    horizontal metal2 $d1_x $last [expr {$y - $outer}]
+    horizontal metal2 $d1_x $last [expr {$y + $outer}]
+    horizontal metal2 [expr {[strip 0 $l $nf 1] - 0.16}] $reach [expr {$y - $inner}]
+    horizontal metal2 [expr {[strip 0 $l $nf 1] - 0.16}] [expr {[strip 0 $l $nf $odd] + 0.16}] [expr {$y + $inner}]
+    foreach k $spokes {
+        vertical metal2 [strip 0 $l $nf $k] [expr {$y - $inner}] [expr {$y + $inner}]
+    }
+}
+
 proc pin {name layer x0 y0 x1 y1} {
     fill $layer $x0 $y0 $x1 $y1
     label $name c $layer
@@ -116,49 +138,15 @@ horizontal metal1 [expr {[strip 0 1 18 1] + 0.165}] [expr {[strip 0 1 18 17] - 0
 horizontal metal2 $d1_x [expr {[strip 0 1 18 16] + 0.16}] [expr {$m1_y - 0.18}]
 
 # M2 IN TWO ROWS
-# Outer bars carry d1 on the even strips, inner bars carry out on the odd strips.
-for {set k 0} {$k <= 24} {incr k} {
-    set x [strip 0 0.5 24 $k]
-    if {$k % 2 == 0} {
-        via1 $x [expr {$m2_y - 4.6}]
-        via1 $x [expr {$m2_y + 4.6}]
-    } else {
-        via1 $x [expr {$m2_y - 1.6}]
-        via1 $x [expr {$m2_y + 1.6}]
-    }
-}
-set last [expr {[strip 0 0.5 24 24] + 0.16}]
-horizontal metal2 $d1_x $last [expr {$m2_y - 4.6}]
-horizontal metal2 $d1_x $last [expr {$m2_y + 4.6}]
-horizontal metal2 [expr {[strip 0 0.5 24 1] - 0.16}] [expr {$m3_x + 0.185}] [expr {$m2_y - 1.6}]
-horizontal metal2 [expr {[strip 0 0.5 24 1] - 0.16}] [expr {[strip 0 0.5 24 23] + 0.16}] [expr {$m2_y + 1.6}]
-foreach k {4 12 20} {
-    vertical metal2 [strip 0 0.5 24 $k] [expr {$m2_y - 1.6}] [expr {$m2_y + 1.6}]
-}
+# Inner bars carry out, and the lower one runs on to M3.
+folded 0.5 24 $m2_y 4.6 1.6 [expr {$m3_x + 0.185}] {4 12 20}
 
 # bp gate line
 horizontal metal1 [expr {[strip 0 0.5 24 0] + 0.165}] [expr {[strip 0 0.5 24 24] - 0.165}] $m2_y 0.385
 
 # MB IN TWO ROWS
-# Outer bars carry d1 on the even strips, inner bars carry sb on the odd strips.
-for {set k 0} {$k <= 13} {incr k} {
-    set x [strip 0 2 13 $k]
-    if {$k % 2 == 0} {
-        via1 $x [expr {$mb_y - 2.1}]
-        via1 $x [expr {$mb_y + 2.1}]
-    } else {
-        via1 $x [expr {$mb_y - 1.0}]
-        via1 $x [expr {$mb_y + 1.0}]
-    }
-}
-set last [expr {[strip 0 2 13 12] + 0.16}]
-horizontal metal2 $d1_x $last [expr {$mb_y - 2.1}]
-horizontal metal2 $d1_x $last [expr {$mb_y + 2.1}]
-horizontal metal2 [expr {[strip 0 2 13 1] - 0.16}] [expr {$bleed_x + 0.575}] [expr {$mb_y - 1.0}]
-horizontal metal2 [expr {[strip 0 2 13 1] - 0.16}] [expr {[strip 0 2 13 13] + 0.16}] [expr {$mb_y + 1.0}]
-foreach k {2 6 10} {
-    vertical metal2 [strip 0 2 13 $k] [expr {$mb_y - 1.0}] [expr {$mb_y + 1.0}]
-}
+# Inner bars carry sb, and the lower one runs on to the bleed resistors.
+folded 2 13 $mb_y 2.1 1.0 [expr {$bleed_x + 0.575}] {2 6 10}
 
 # bleed gate line
 horizontal metal1 [expr {[strip 0 2 13 0] + 0.165}] [expr {[strip 0 2 13 13] - 0.165}] $mb_y 0.385

@@ -9,7 +9,7 @@ XCd5 x out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 5 of Cd = 6 Cf
 XCd6 x out sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 6 of Cd = 6 Cf
 
 * RESISTOR REPLICA
-XMrep replica replica lvl lvl sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=16 ad=1.885 as=1.885 pd=16.77 ps=16.77 $ saturated at 2 uA, sets the overdrive of every half near 0.21 V, which leaves its sink 50 mV at ss
+XMrep replica replica lvl lvl sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=16 ad=2.513 as=2.513 pd=22.36 ps=22.36 $ saturated at 2 uA, sets the overdrive of every half near 0.21 V, which leaves its sink 62 mV at ss (make dcop)
 XNrep replica ish vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=1.305 as=1.305 pd=11.61 ps=11.61 $ copies ish, large because its flicker noise moves Ri
 
 * GATE LINE FILTER
@@ -21,7 +21,7 @@ XRg4 gate3 vdd gate vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145
 XCg vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor
 
 * RD HALVES
-XMrd1 x gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.93 l=8 ad=0.85 as=0.85 pd=6.44 ps=6.44 $ gate referred to the fixed side; 2.6 um sets Rd Cd = Ri Ci with the coupled gate 20 mV above this one
+XMrd1 x gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.93 l=8 ad=0.85 as=0.85 pd=6.44 ps=6.44 $ gate referred to the fixed side; 2.93 um sets Rd Cd = Ri Ci with the coupled gate 20 mV above this one
 XMrd2 x xgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.93 l=8 ad=0.85 as=0.85 pd=6.44 ps=6.44 $ gate follows X through Cc
 XCc1 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 1 of Cc, 2.06 pF, so the coupled gate follows 93 % of X against its own gate load and the hold line
 XCc2 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -63,10 +63,10 @@ XPfeed feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=0.58 as=0.58 pd=4.58
 XPlift lift feed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA into LIFT
 
 * INTEGRATOR CAPACITOR AND NULLING RESISTOR
-XCi1 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 1 of Ci, 4 x 136 fF centres the gain near 2.98 mV/fC
-XCi2 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 2 of Ci, 4 x 136 fF centres the gain near 2.98 mV/fC
-XCi3 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 3 of Ci, 4 x 136 fF centres the gain near 2.98 mV/fC
-XCi4 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 4 of Ci, 4 x 136 fF centres the gain near 2.98 mV/fC
+XCi1 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 1 of Ci, 4 x 136 fF centres the gain near 2.94 mV/fC at tt
+XCi2 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 2 of Ci, 4 x 136 fF centres the gain near 2.94 mV/fC at tt
+XCi3 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 3 of Ci, 4 x 136 fF centres the gain near 2.94 mV/fC at tt
+XCi4 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 4 of Ci, 4 x 136 fF centres the gain near 2.94 mV/fC at tt
 XRn null sh vss sky130_fd_pr__res_high_po w=0.35 l=3.5 $ near 2 / gm of M1, moves the zero of Ci into the left half plane
 
 * OUTPUT LOAD

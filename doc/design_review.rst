@@ -135,8 +135,8 @@ The first transistor cut was then reviewed by simulation, at the crossings of th
    * - F6
      - The MIM moves the gain by about 11 % each way, which leaves about 3 % for the code, the transistors and extraction.
      - Degrades gain margin
-     - The gain is centred between the cap corners on the schematic, 2.63 to 3.29 mV/fC over five corners and three codes. It is re-centred once the core is extracted.
-     - Row gain at five corners and three codes.
+     - The gain is centred between the cap corners. Cf is drawn about 5 % small, so that its extracted fringe brings it back to 206 fF, and the gain on the extracted core is 2.62 to 3.29 mV/fC over five corners and three codes (signoff run of 2026-12-23).
+     - Row gain at five corners and three codes, on the extracted core.
    * - F7
      - The CSA cascode leaves saturation at ff with res high, since its gate is a poly drop below V1.
      - Degrades gain and INL at ff_rchigh
@@ -165,8 +165,8 @@ The first transistor cut was then reviewed by simulation, at the crossings of th
    * - F12
      - The planned Mz-well fault sits in a block that is drawn next, and tying the shared p-well to vss shorts the CSA output.
      - Breaks the fault plan
-     - The first circuit fault swaps trim bits 1 and 2 at the DAC's switch drivers.
-     - The planted fault dac_bits_swapped, caught by row dac_monotonic.
+     - The first circuit fault swaps trim bits 1 and 2 at the DAC's switch drivers. In the drawn feedback cell, the layout fault leaves out the one contact between Mf's gate and the gate line.
+     - The planted fault dac_bits_swapped, caught by row dac_monotonic, and the fault mf_gate_contact of signoff/cedra_core.toml, caught by lvs.
    * - F13
      - A fixed pre-shift cannot serve both ends of the shaper's swing over the corners and codes.
      - Breaks gain and INL at the crossings

@@ -297,3 +297,48 @@ The repair of F3 to F5, F7 and F13 moved Ri's return to LIFT, replaced the fixed
      - Degrades margin
      - None yet. The replica devices are 2 to 5 um wide, and the mismatch run does not read the margins.
      - Open, read again with the layout.
+
+Review of the drawn core
+------------------------
+
+A reader with no part in the layout broke the drawn core after its first extraction, not before, so its findings (rows K1 to K6) came after the layout's runs rather than ahead of them. The reader ran mutated copies of the layout through DRC, LVS and extraction, 300 seeded DC decks, pulse runs with 8 mismatch samples at tt and 24 at ff_rchigh on the extracted core, schematic pulse runs with five and seven Mz and with Cf at 6.83 and 7.02 um, one 150 us start-up at tt, and the extraction of one lone MIM unit. K5 is by reading and extraction only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - K1
+     - Cf is drawn about 5 % small to take up the 10.4 fF that extraction adds beside it, but a lone 6.83 um unit extracts 4.64 fF between its plates, while the kit's MIM model already holds an edge term near 5.2 fF a unit. If that part is counted twice, the gain on silicon is 4.7 % above the extracted figure, 3.44 mV/fC at ss_rclow and code 63 against 3.45. Only Cf was shrunk, so Cd / Cf is also 5 % off.
+     - Degrades gain margin
+     - None yet. Cf, Cd and Ci should share one unit and one array with the same dummies, so that their ratios are counts of units however the edge is counted, and the gain is then re-centred. The fixed fringe does not follow the cap corners, which moves Cd / Cf by under 0.2 %.
+     - Open, item review-cf-fringe in signoff/pending.
+   * - K2
+     - Mf is one 0.42 x 2 um unit and sets the pole-zero copy alone. Over 200 DC samples the six Mz against six Mf have a sigma of 16.7 %, and with mismatch on the extracted core the return 3 us after 80 fC reads 0.04 to 0.61 % over 24 samples at ff_rchigh (mean plus three sigma near 0.79 %) against 0.10 % without mismatch.
+     - Degrades the baseline_return margin
+     - None yet. A unit about four times larger in area would halve the sigma, and a row of our own on the return with 20 samples at ff_rchigh would judge it.
+     - Open, item review-mf-mismatch in signoff/pending.
+   * - K3
+     - The deep n-well ring reaches vdd through one mcon. With that mcon removed, DRC, LVS and extraction all pass, and the well floats with only capacitors on it.
+     - Weakens lvs
+     - None yet. The ring wants contacts on every side, and a test that each extracted cell holds only its ports and labelled nets.
+     - Open, item review-floating-well in signoff/pending.
+   * - K4
+     - The dcop bench prints the drawn cells' labelled nets, but no row reads them, and the margins bench runs only under `make dcop`. So no CI row judges the drawn devices' margins or the 5 mV condition between V1 of the CSA and of the shaper (0.82 mV at worst).
+     - Weakens the headroom checks
+     - None yet. Rows of our own on figures from those nets would judge them on the extracted core.
+     - Open, item review-drawn-margins in signoff/pending. make dcop on the schematic.
+   * - K5
+     - No cell places cedra_amp beside cedra_fb, so the wires of in and out between them are not drawn or extracted, and no antenna check sees the route to M1's gate. Inside the cells, in sees 10.4 fF to out and 5.6 fF to d1.
+     - Degrades gain and noise margins
+     - None yet. cedra_csa drawn as one cell with in kept short and shielded.
+     - Open, item review-csa-wiring in signoff/pending.
+   * - K6
+     - During start-up at tt, in sits 0.55 V below out for a few microseconds, which forward-biases Mf's drain junction into the p-well on out. That junction is also the emitter of a vertical NPN to the deep n-well on vdd, which no netlist holds, since extraction gives the well junctions as capacitors.
+     - Degrades the meaning of the startup row
+     - None yet. The start-up bench should print the least of in less out at every corner, and a clamp or a model of the junctions would follow.
+     - Open, item review-well-forward-bias in signoff/pending.

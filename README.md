@@ -41,7 +41,7 @@ From `signoff run signoff/cedra.toml` on 2026-12-23, at the five corners of the 
 | Saturation margin of Ri's output-side sink (V), our own row | at least 0.05 | 0.140 / 0.140 / 0.140 | 0.139 / 0.139 / 0.139 | 0.562 / 0.562 / 0.561 | 1.029 / 1.029 / 1.029 | 0.673 / 0.673 / 0.673 |
 | Trim path's share of the output noise power (%), our own row | at most 10 | 20.3 / 19.3 / 20.2 (missed) | 13.1 / 12.7 / 14.4 (missed) | 20.0 / 19.3 / 19.5 (missed) | 18.3 / 17.6 / 17.6 (missed) | 23.0 / 21.9 / 22.1 (missed) |
 
-Over 20 mismatch samples at tt, the trimmed offset is at most 0.48 fC against 0.8 fC (0.01 to 2.9 fC before trim), the smallest DAC step is 0.61 LSB, and the gain spread is 0.58 %, inside the 1 % stretch row. Extraction moved the gain by under 0.3 % and the ENC by under 1 % at every corner and code, since Cf is drawn about 5 % small to take up its extracted fringe (doc/notes.md, Layout of the core). The worst ENC is 392 e, inside our aim of 450 e that leaves room for extraction of the rest, and the 300 e stretch row is met only at ss_rclow and codes 0 and 32. The row model_agreement has no bench yet, our own row repeat_80fc is missed at ss_rclow, and the trim path still makes 13 to 23 % of the output noise power against our own 10 %. The run ends in SIGNOFF OPEN, and signoff/pending lists every open item with its reason. The two planted faults, trim bits 1 and 2 swapped and the shaper's source bias grounded, are caught by dac_monotonic and startup. `make dcop` gives every device margin at the five corners, two more crossings and the three codes (doc/operating_point.md), on the schematic.
+Over 20 mismatch samples at tt, the trimmed offset is at most 0.48 fC against 0.8 fC (0.01 to 2.9 fC before trim), the smallest DAC step is 0.61 LSB, and the gain spread is 0.58 %, inside the 1 % stretch row. Between the signoff runs of 2026-12-23 on the schematic and on the extracted core, the gain moved by under 0.3 % and the ENC by under 1 % at every corner and code, since Cf is drawn about 5 % small to take up its extracted fringe (doc/notes.md, Layout of the core). The worst ENC is 392 e, inside our aim of 450 e that leaves room for extraction of the rest, and the 300 e stretch row is met only at ss_rclow and codes 0 and 32. The row model_agreement has no bench yet, our own row repeat_80fc is missed at ss_rclow, and the trim path still makes 13 to 23 % of the output noise power against our own 10 %. The run ends in SIGNOFF OPEN, and signoff/pending lists every open item with its reason. The two planted faults, trim bits 1 and 2 swapped and the shaper's source bias grounded, are caught by dac_monotonic and startup. `make dcop` gives every device margin at the five corners, two more crossings and the three codes (doc/operating_point.md), on the schematic.
 
 `signoff run signoff/cedra_core.toml` on the same day passes DRC, LVS and extraction of both drawn cells (cedra_amp 1330 um2 with 217.7 fF of wiring, cedra_fb 2124 um2 with 123.8 fF), and its planted fault, the contact between Mf's gate and the gate line left out, is caught by lvs. Its one row, the CSA phase margin with 2 pF at the input, reads 94.8 to 101.7 degrees over the five corners, and it stays open in signoff/pending because signoff counts the undrawn blocks of its bench as schematics.
 

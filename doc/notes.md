@@ -93,7 +93,7 @@ We draw cedra_amp and cedra_fb with layout/cedra_amp.tcl and layout/cedra_fb.tcl
 | cedra_fb | 62.3 x 34.1 um | 2124 um2 | 123.8 fF | clean | 18 devices and 6 ports match |
 
 - **Cf as two units in a ring of dummies.** The kit's MIM generator wires an array only along its columns (tconnect and bconnect join the units of a column when ny is above 1), and two generated frames side by side fail capm.2a and met4.2. We generate one 4 x 3 array with neither connection and take the two middle units of the middle row as Cf. The ten dummies short their plates on metal4, join on metal3 around the ring and go to vss. Cf's plates leave the ring on metal4 in the channels between units.
-- **Cf read high after extraction.** Two 7.02 um units give the 206 fF of the former 10 x 10 um unit, but extraction adds 10.4 fF between in and out beside them, which would have lowered the gain by 5 % and left ff_rchigh under 2.55 mV/fC. The units are now 6.83 um, so the drawn and extracted Cf together come back to 206 fF. The linearity bench at ff_rchigh on the extracted core then gives 2.625 to 2.670 mV/fC over the three codes, against 2.627 to 2.673 on the schematic.
+- **Cf read high after extraction.** Two 7.02 um units give the 206 fF of the former 10 x 10 um unit, but extraction adds 10.4 fF between in and out beside them, which would have lowered the gain by 5 % and left ff_rchigh under 2.55 mV/fC. The units are now 6.83 um, so the drawn and extracted Cf together come back to 206 fF. `signoff sim` of the linearity bench at ff_rchigh on the extracted core on 2026-12-23 then gives 2.625 to 2.670 mV/fC over the three codes, against 2.627 to 2.673 on the schematic.
 - **Mr's fingers.** Mr was four 0.84 um fingers while Mf is one 0.42 um finger. It is now eight separate Mf units in the interdigitated row (dummy, Mr 1 to 4, Mz 1 to 3, Mf, Mz 4 to 6, Mr 5 to 8, dummy), and the gain at tt moved by under 0.01 %.
 - **Mf's gate contact.** Mf is generated with no gate contact, and one mcon drawn in its own step joins its gate to the line, so the planted fault mf_gate_contact finds no second path.
 - **Crowded corners on the resistor ring.** Contact rows on all four sides of a resistor's guard ring (`viagl`, `viagr`, `viagt` and `viagb` at 100) put corner contacts too close together, and Magic found 12 errors (mcon.2 and met1.1). A ring needs its contact row on one side only, and the resistors use the bottom row.

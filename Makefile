@@ -5,14 +5,14 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup channel test signoff layout layout-png dcop noise-table crossings startup-runs clean
+.PHONY: setup channel test signoff layout layout-png dcop noise-table crossings startup-runs model clean
 
 # SETUP
 setup:
 	bash scripts/setup.sh
 
 # MAIN JOB
-channel: setup layout
+channel: setup layout model
 	$(PYTHON) scripts/channel.py
 	$(PYTHON) scripts/plot_pulses.py build/channel/spec/linearity/tt doc/pulse.png
 
@@ -31,25 +31,31 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout doc/layout.png
 
 # SIGN-OFF
-signoff: setup layout
+signoff: setup layout model
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
 # OPERATING POINT
-dcop: setup layout
+dcop: setup layout model
 	$(PYTHON) scripts/dcop_table.py doc/operating_point.md
 
 # NOISE BY BLOCK AND DEVICE
-noise-table: setup layout
+noise-table: setup layout model
 	$(PYTHON) scripts/noise_table.py doc/noise.md
 
 # CROSSINGS OUTSIDE THE LOCKED CORNERS
-crossings: setup layout
+crossings: setup layout model
 	$(PYTHON) scripts/crossings.py doc/crossings.md
 
 # START-UP UNDER MISMATCH AND LEAKAGE
-startup-runs: setup layout
+startup-runs: setup layout model
 	$(PYTHON) scripts/startup_runs.py doc/startup.md
+
+# CHANNEL MODEL
+model: setup
+	$(PYTHON) scripts/model_check.py model/cedra_chain.va
+	mkdir -p build/model
+	openvaf model/cedra_chain.va -o build/model/cedra_chain.osdi
 
 clean:
 	rm -rf build

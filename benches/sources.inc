@@ -1,14 +1,7 @@
 * BENCH SOURCES AROUND THE CHANNEL PINS
 
-* Bias currents with the parallel resistance of a real source, under 1% of each.
-Iamp vdd iamp 5u
-Ramp vdd iamp 1G
-Ifb ifb 0 10n
-Rfb ifb 0 1T
-Ish vdd ish 2u
-Rsh vdd ish 10G
-Idac vdd idac 0.1u
-Rdac vdd idac 100G
+* Bias currents
+.include benches/bias.inc
 
 * Strip: charge source with 2 pF beside it, through 50 Ohm.
 Idet 0 sense pulse(0 0 1u 0.1n 0.1n 0.9n 1) ac 1

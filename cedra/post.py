@@ -11,14 +11,17 @@ from cedra.waveform import DataError, read_codes, read_columns, read_table
 
 
 def pulse_figures(folder):
-    path = folder / "pulse.txt"
-    time, shaper, current = _transient(path)
-    with _about(path):
-        figures = measure.pulse(time, shaper, current)
+    small = _pulse_record(folder, 1, with_return=False)
+    large = _pulse_record(folder, 80, with_return=True)
+
+    # The peaking row judges both charges, so its figure is printed once for each
     return [
-        ("peaking_ns", figures.peaking_ns),
-        ("return_pct", figures.return_pct),
-        ("peak_mv", figures.peak_mv),
+        ("peaking_ns", small.peaking_ns),
+        ("peaking_ns", large.peaking_ns),
+        ("return_pct", large.return_pct),
+        ("peak_mv", large.peak_mv),
+        ("peaking_ns_1fc", small.peaking_ns),
+        ("peaking_ns_80fc", large.peaking_ns),
     ]
 
 
@@ -193,6 +196,16 @@ def _code_records(folder, prefix, pattern):
     if unexpected:
         raise DataError(f"{folder}: {prefix} records at code {', '.join(unexpected)}, which the deck does not give")
     return records
+
+
+def _pulse_record(folder, charge, with_return):
+    path = folder / f"pulse_{charge}fc.txt"
+    time, shaper, current = _transient(path)
+    with _about(path):
+        found = measure.charge_fc(time, current)
+        if _charge_name(found) != _charge_name(charge):
+            raise DataError(f"{path}: the record carries {found:.3g} fC, expected {charge} fC")
+        return measure.pulse(time, shaper, current, with_return=with_return)
 
 
 def _charge_name(charge):

@@ -21,8 +21,8 @@ XRg4 gate3 vdd gate vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145
 XCg vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor
 
 * RD HALVES
-XMrd1 x gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.93 l=8 ad=0.85 as=0.85 pd=6.44 ps=6.44 $ gate referred to the fixed side; 2.93 um sets Rd Cd = Ri Ci with the coupled gate 20 mV above this one
-XMrd2 x xgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2.93 l=8 ad=0.85 as=0.85 pd=6.44 ps=6.44 $ gate follows X through Cc
+XMrd1 x gate s lvl sky130_fd_pr__pfet_01v8_lvt w=3.43 l=8 ad=0.99 as=0.99 pd=7.44 ps=7.44 $ gate referred to the fixed side; 3.43 um sets Rd near 140 kOhm at tt, which keeps the peaking at 1 fC and at 80 fC over 20 ns inside its limits
+XMrd2 x xgate s lvl sky130_fd_pr__pfet_01v8_lvt w=3.43 l=8 ad=0.99 as=0.99 pd=7.44 ps=7.44 $ gate follows X through Cc, sized as the fixed half
 XCc1 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 1 of Cc, 2.06 pF, so the coupled gate follows 93 % of X against its own gate load and the hold line
 XCc2 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCc3 xgate x sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -48,13 +48,13 @@ XChold2 hold xgate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 2 of Chold
 * RI HALVES
 * Ri returns to LIFT, which Rlift holds one pre-shift above SH. Ri carries no DC current, so it stays
 * at its linear point at every code, and a current noise at LIFT reaches S only through Rlift / Ri.
-XMri1 lift gate s lvl sky130_fd_pr__pfet_01v8_lvt w=1.69 l=8 ad=0.49 as=0.49 pd=3.96 ps=3.96 $ with Rlift, Ri Ci = Rd Cd
-XMri2 lift shgate s lvl sky130_fd_pr__pfet_01v8_lvt w=1.69 l=8 ad=0.49 as=0.49 pd=3.96 ps=3.96 $ gate follows LIFT
+XMri1 lift gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um sets Ri near 281 kOhm at tt, so that with Rlift Ri Ci = Rd Cd
+XMri2 lift shgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate follows LIFT, sized as the fixed half
 XMdio shgate shgate lift lift sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, so the follower tracks within 15 ns; 0.3 of the replica current per W/L lifts its gate by 0.45 Vov
 XNdio shgate ish vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45 $ half of ish, large for low flicker noise
 
 * LIFT RESISTOR
-XRlift lift sh vss sky130_fd_pr__res_high_po w=0.35 l=24.5 $ 25 kOhm, 7 % of Ri's total, which sets the share of LIFT's noise that reaches S
+XRlift lift sh vss sky130_fd_pr__res_high_po w=0.35 l=24.5 $ 25 kOhm, 8 % of Ri's total, which sets the share of LIFT's noise that reaches S
 
 * DIODE FEED
 * A PMOS copy of the diode's sink feeds LIFT, so that current does not cross Rlift.
@@ -63,10 +63,10 @@ XPfeed feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=0.58 as=0.58 pd=4.58
 XPlift lift feed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA into LIFT
 
 * INTEGRATOR CAPACITOR AND NULLING RESISTOR
-XCi1 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 1 of Ci, 4 x 136 fF centres the gain near 2.94 mV/fC at tt
-XCi2 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 2 of Ci, 4 x 136 fF centres the gain near 2.94 mV/fC at tt
-XCi3 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 3 of Ci, 4 x 136 fF centres the gain near 2.94 mV/fC at tt
-XCi4 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 4 of Ci, 4 x 136 fF centres the gain near 2.94 mV/fC at tt
+XCi1 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 1 of Ci, 4 x 136 fF centres the gain near 2.90 mV/fC at tt
+XCi2 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 2 of Ci, 4 x 136 fF centres the gain near 2.90 mV/fC at tt
+XCi3 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 3 of Ci, 4 x 136 fF centres the gain near 2.90 mV/fC at tt
+XCi4 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 4 of Ci, 4 x 136 fF centres the gain near 2.90 mV/fC at tt
 XRn null sh vss sky130_fd_pr__res_high_po w=0.35 l=3.5 $ near 2 / gm of M1, moves the zero of Ci into the left half plane
 
 * OUTPUT LOAD

@@ -342,3 +342,58 @@ A reader with no part in the layout broke the drawn core after its first extract
      - Degrades the meaning of the startup row
      - None yet. The start-up bench should print the least of in less out at every corner, and a clamp or a model of the junctions would follow.
      - Open, item review-well-forward-bias in signoff/pending.
+
+Review after the core was drawn
+-------------------------------
+
+The drawn and extracted channel was reviewed by simulation on a clean clone, and a reader with no part in the plan worked the revised plan's model, datasheet, layout and fault sections by hand and by short runs (rows F17 to F24). Figures in the rows are from the extracted core unless a row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - F17
+     - signoff/cedra_core.toml lists the four undrawn cells with an empty layout, so signoff holds the CSA's phase margin on the schematic. With only the drawn cells listed and the loop deck including the other schematics itself, the row is judged on the extracted core.
+     - Breaks the core's sign-off
+     - None yet. The configuration lists cedra_amp and cedra_fb only, the loop deck includes the undrawn leaf cells, and the row that blames the tool goes.
+     - Open, item cedra_core:spec:csa_phase_margin in signoff/pending.
+   * - F18
+     - Magic counts metal4 over metal3 under a MIM's plate, which capm shields in silicon, so Cf drawn 5 % small to absorb it would put silicon about 5 % above every signed gain.
+     - Breaks gain in silicon
+     - None yet. Cf is to be drawn at the size whose model gives 206 fF, with each top plate reached by a 0.7 um metal4 strip, and the gain re-centred.
+     - Open, item review-cf-fringe in signoff/pending.
+   * - F19
+     - The pulse bench measured the peaking time at 80 fC only, where it is shortest. At 1 fC it was 357 ns at ff_rchigh.
+     - Breaks peaking at ff_rchigh
+     - The pulse bench prints the peaking time at 1 fC and at 80 fC under one name. Rd's halves are 3.43 um and Ri's 2.00 um wide, which shortens both time constants by 13.5 % with Rd Cd = Ri Ci kept (doc/notes.md, Peaking time at both charges).
+     - Row peaking at five corners, now 177 to 327 ns. tests/test_post.py holds two unequal peaking times so that a swapped or doubled record fails.
+   * - F20
+     - A cascade of ideal blocks cannot agree within 3 % without the channel's own pulse, since the CSA's closed-loop output resistance sits in series with Rd.
+     - Breaks model_agreement, or tempts a fit
+     - model/cedra_chain.va holds the chain as nodes and elements, with every parameter from block runs at the corner: the amplifiers' AC run and DC sweeps, stepped sweeps of Rd and Ri, DC sweeps of Mf and Mz, the DAC at every code, the discriminator's trips and delay, the network's AC run and the netlist's capacitors.
+     - Rows model_agreement and model_gain. The model bench prints the model's CSA output against the channel's at 50, 250 and 1000 ns. tests/test_model_source.py holds the analytic CR-RC peak. model_agreement is met at ss and ss_rclow and open at the other three corners (item cedra:spec:model_agreement).
+   * - F21
+     - Ci's unit lines pasted twice repeat the instance names, and ngspice stops, so the fault errors instead of missing a row.
+     - Breaks the fault
+     - tests/cases/fault_ci_doubled.patch adds a second copy of the four units under new names.
+     - Fault ci_doubled must fail spec:model_gain at every corner (1.86 mV/fC at ff_rchigh in a by-hand run). spec:gain by hand with the patch reads 2.10 to 2.13 mV/fC at tt.
+   * - F22
+     - With the discriminator's hold sink gated off, every row of the function and pulse benches is met, so no row sees the hysteresis.
+     - Weakens the checks
+     - The model bench takes the hysteresis from the discriminator's block run at the channel's baseline, and our own row hysteresis holds it within 0.2 to 1.5 mV.
+     - Row hysteresis. A by-hand run with the hold sink's gate on vss reads 0.053 mV at tt and misses it.
+   * - F23
+     - On a machine whose python3 is Debian's own, make setup stops because pip refuses with externally-managed-environment.
+     - Breaks the two-command set-up
+     - None yet. The set-up should take numpy, matplotlib and pytest from Debian's packages when pip refuses.
+     - Open, item review-debian-python in signoff/pending.
+   * - F24
+     - Over 20 samples at tt the return 3 us after 80 fC reaches 0.51 %, since one Mf unit sets the pole-zero copy alone.
+     - Degrades the return under mismatch
+     - None yet. Mf, Mr and Mz are to be sized for margin, weighing input capacitance and feedback noise.
+     - Row baseline_return_mismatch (20 samples at tt) and item review-mf-mismatch in signoff/pending.

@@ -4,7 +4,7 @@ import sys
 from cedra.waveform import DataError, check_sim
 
 CONFIG = "signoff/cedra.toml"
-BENCHES = ("function", "pulse", "linearity", "noise", "loop", "power", "dac")
+BENCHES = ("function", "pulse", "linearity", "noise", "loop", "power", "dac", "model")
 FOLDER = "build/channel"
 
 

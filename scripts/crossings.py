@@ -143,8 +143,8 @@ def parse_logs(texts, where):
             figures[name] = values.pop()
             continue
 
-        # A figure judged at several trim codes is printed once a code, each with its coded copy
-        copies = {value for other, others in printed.items() if other.startswith(f"{name}_code") for value in map(float, others)}
+        # A figure judged at several trim codes or charges is printed once for each, beside a copy named for it
+        copies = {value for other, others in printed.items() if other.startswith(f"{name}_") for value in map(float, others)}
         if not values <= copies:
             raise RunError(f"at {where}, {name} is printed {len(words)} times with different values and no coded copies")
         figures[name] = Spread(min(values), max(values))

@@ -58,7 +58,7 @@ def main():
         for corner in LEAK_CORNERS:
             out = FOLDER / f"leak{index}_{corner}"
             simulate(config_path, f"leak{index}", corner, out)
-            leaks[index, corner] = figures(out / "spec" / f"leak{index}" / corner / "post.log", ("peak_mv", "peaking_ns"))
+            leaks[index, corner] = figures(out / "spec" / f"leak{index}" / corner / "post.log", ("peak_mv", "peaking_ns_80fc"))
 
     # START-UP UNDER MISMATCH
     out = FOLDER / "startup"
@@ -85,7 +85,7 @@ def main():
         for index, (label, _) in enumerate(LEAKS):
             peak = leaks[index, corner]["peak_mv"]
             change = (peak / base - 1) * 100
-            lines.append(f"| {corner} | {label} | {peak:.3f} | {change:+.3f} | {leaks[index, corner]['peaking_ns']:.1f} |")
+            lines.append(f"| {corner} | {label} | {peak:.3f} | {change:+.3f} | {leaks[index, corner]['peaking_ns_80fc']:.1f} |")
     lines += [
         "",
         f"## Start-up at {SAMPLE_CORNER} over {SAMPLES} mismatch samples",

@@ -8,8 +8,9 @@ import pytest
 from cedra import post
 from cedra.post import LOOP_COLUMNS
 from cedra.waveform import DataError, read_figures
+from scripts.crossings import parse_logs
 from test_loop import frequencies, poles, responses, two_pole_margin
-from test_measure import crrc, detector, grid, repeat_record
+from test_measure import START, TAU, crrc, detector, grid, repeat_record
 from test_noise import devices_text
 from test_startup import reference as startup_reference
 from test_startup import settling
@@ -26,9 +27,10 @@ def write_wrdata(path, names, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_pulse(path, peak_v, amplitude, stop=4e-6):
-    time = grid(stop=stop)
-    write_wrdata(path, ["time", "v(xdut.sh)", "i(vdet)"], [time, crrc(time, peak_v), detector(time, amplitude)])
+def write_pulse(path, peak_v, amplitude, stop=4e-6, peaking=TAU):
+    time = np.unique(np.append(grid(stop=stop), START + peaking))
+    shaper = crrc(time, peak_v, start=START + peaking - TAU)
+    write_wrdata(path, ["time", "v(xdut.sh)", "i(vdet)"], [time, shaper, detector(time, amplitude)])
 
 
 def run(bench, folder, monkeypatch, capsys):
@@ -46,19 +48,81 @@ def figures(text):
     return values
 
 
+def printed(text):
+    lines = [line.split(" = ") for line in text.splitlines()]
+    return [(name, float(value)) for name, value in lines]
+
+
 # PULSE
 
-def test_pulse(tmp_path, monkeypatch, capsys):
-    write_pulse(tmp_path / "pulse.txt", 0.24, 80e-6)
+# Unequal peaking times, so that swapped records are seen
+SMALL_PEAKING = 330e-9
+LARGE_PEAKING = 250e-9
+
+
+def write_small(path):
+    write_pulse(path, 3e-3, 1e-6, stop=2.5e-6, peaking=SMALL_PEAKING)
+
+
+def write_large(path):
+    write_pulse(path, 0.24, 80e-6, peaking=LARGE_PEAKING)
+
+
+def write_pulses(folder, small=write_small, large=write_large):
+    small(folder / "pulse_1fc.txt")
+    large(folder / "pulse_80fc.txt")
+
+
+def test_pulse_at_both_charges(tmp_path, monkeypatch, capsys):
+    write_pulses(tmp_path)
     status, out, err = run("pulse", tmp_path, monkeypatch, capsys)
     assert status == 0, err
-    values = figures(out)
-    assert set(values) == {"peaking_ns", "return_pct", "peak_mv"}
-    assert values["peak_mv"] == pytest.approx(240.0, rel=1e-5)
-    assert values["peaking_ns"] == pytest.approx(250.0, abs=0.1)
-    assert values["return_pct"] == pytest.approx(12 * np.exp(-11) * 100, rel=1e-3)
+    assert printed(out) == [
+        ("peaking_ns", pytest.approx(330.0, abs=0.1)),
+        ("peaking_ns", pytest.approx(250.0, abs=0.1)),
+        ("return_pct", pytest.approx(12 * np.exp(-11) * 100, rel=1e-3)),
+        ("peak_mv", pytest.approx(240.0, rel=1e-5)),
+        ("peaking_ns_1fc", pytest.approx(330.0, abs=0.1)),
+        ("peaking_ns_80fc", pytest.approx(250.0, abs=0.1)),
+    ]
 
 
+def test_pulse_figures_are_read_by_the_tables(tmp_path, monkeypatch, capsys):
+    write_pulses(tmp_path)
+    status, out, err = run("pulse", tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+
+    # CROSSINGS
+    figures = parse_logs([out], "tt")
+    assert (figures["peaking_ns"].least, figures["peaking_ns"].most) == (pytest.approx(250.0, abs=0.1), pytest.approx(330.0, abs=0.1))
+    assert figures["peak_mv"] == pytest.approx(240.0, rel=1e-5)
+
+    # STARTUP RUNS
+    log = tmp_path / "post.log"
+    log.write_text(out)
+    assert read_figures(log, ("peak_mv", "peaking_ns_80fc"))["peaking_ns_80fc"] == pytest.approx(250.0, abs=0.1)
+    with pytest.raises(DataError, match="printed twice"):
+        read_figures(log, ("peaking_ns",))
+
+
+@pytest.mark.parametrize(
+    "small, large, message",
+    [
+        (write_large, write_small, "pulse_1fc.txt: the record carries 80 fC, expected 1 fC"),
+        (write_small, write_small, "pulse_80fc.txt: the record carries 1 fC, expected 80 fC"),
+        (write_large, write_large, "pulse_1fc.txt: the record carries 80 fC"),
+        (lambda path: write_pulse(path, 6e-3, 2e-6, peaking=SMALL_PEAKING), write_large, "pulse_1fc.txt: the record carries 2 fC"),
+        (lambda path: write_pulse(path, 3e-3, 1.2e-6, peaking=SMALL_PEAKING), write_large, "pulse_1fc.txt: the record carries 1.2 fC"),
+    ],
+)
+def test_pulse_records_must_carry_their_charge(tmp_path, monkeypatch, capsys, small, large, message):
+    write_pulses(tmp_path, small, large)
+    status, out, err = run("pulse", tmp_path, monkeypatch, capsys)
+    assert (status, out) == (1, "")
+    assert message in err
+
+
+@pytest.mark.parametrize("name", ["pulse_1fc.txt", "pulse_80fc.txt"])
 @pytest.mark.parametrize(
     "content, message",
     [
@@ -75,27 +139,36 @@ def test_pulse(tmp_path, monkeypatch, capsys):
         (" time v(sh) i(vdet)\n 0 1.0 0\n 2e-9 1.0 0\n 1e-9 1.0 0\n", "does not increase"),
     ],
 )
-def test_pulse_rejects_bad_files(tmp_path, monkeypatch, capsys, content, message):
+def test_pulse_rejects_bad_files(tmp_path, monkeypatch, capsys, name, content, message):
+    write_pulses(tmp_path)
+    (tmp_path / name).unlink()
     if content is not None:
-        (tmp_path / "pulse.txt").write_text(content)
+        (tmp_path / name).write_text(content)
     status, out, err = run("pulse", tmp_path, monkeypatch, capsys)
-    assert status == 1
-    assert out == ""
-    assert "pulse.txt" in err and message in err
+    assert (status, out) == (1, "")
+    assert name in err and message in err
+
+
+def test_pulse_without_records(tmp_path, monkeypatch, capsys):
+    status, out, err = run("pulse", tmp_path, monkeypatch, capsys)
+    assert (status, out) == (1, "")
+    assert "pulse_1fc.txt" in err and "missing" in err
 
 
 def test_pulse_too_short_for_the_return(tmp_path, monkeypatch, capsys):
-    write_pulse(tmp_path / "pulse.txt", 0.24, 80e-6, stop=2e-6)
+    write_pulses(tmp_path, large=lambda path: write_pulse(path, 0.24, 80e-6, stop=2e-6, peaking=LARGE_PEAKING))
     status, out, err = run("pulse", tmp_path, monkeypatch, capsys)
     assert (status, out) == (1, "")
-    assert "3 us needed" in err
+    assert "pulse_80fc.txt" in err and "3 us needed" in err
 
 
-def test_pulse_without_charge(tmp_path, monkeypatch, capsys):
-    write_pulse(tmp_path / "pulse.txt", 0.24, 0.0)
+@pytest.mark.parametrize("name", ["pulse_1fc.txt", "pulse_80fc.txt"])
+def test_pulse_without_charge(tmp_path, monkeypatch, capsys, name):
+    write_pulses(tmp_path)
+    write_pulse(tmp_path / name, 0.24, 0.0)
     status, out, err = run("pulse", tmp_path, monkeypatch, capsys)
     assert (status, out) == (1, "")
-    assert "no positive pulse" in err
+    assert f"{name}: the record carries 0 fC" in err
 
 
 # LINEARITY
@@ -111,11 +184,6 @@ def write_linearity(folder, gains=GAINS, bump=None, charges=CHARGES):
         for charge in charges:
             extra = bump[2] if bump and bump[:2] == (code, charge) else 0.0
             write_pulse(folder / f"linearity_code{code}_{charge}.txt", (gain * charge + extra) * 1e-3, charge * 1e-6, stop=1.5e-6)
-
-
-def printed(text):
-    lines = [line.split(" = ") for line in text.splitlines()]
-    return [(name, float(value)) for name, value in lines]
 
 
 def fit(gain, bump=None):
@@ -487,12 +555,12 @@ def test_nothing_is_printed_beside_a_figure_that_is_not_a_number(tmp_path, monke
 
 
 def test_module_entry(tmp_path):
-    write_pulse(tmp_path / "pulse.txt", 0.24, 80e-6)
+    write_pulses(tmp_path)
     environment = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
     done = subprocess.run([sys.executable, "-m", "cedra.post", "pulse"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["peak_mv"] == pytest.approx(240.0, rel=1e-5)
-    (tmp_path / "pulse.txt").unlink()
+    assert dict(printed(done.stdout))["peak_mv"] == pytest.approx(240.0, rel=1e-5)
+    (tmp_path / "pulse_80fc.txt").unlink()
     done = subprocess.run([sys.executable, "-m", "cedra.post", "pulse"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 1 and done.stdout == ""
 

@@ -1,0 +1,18 @@
+* VERILOG-A CHAIN AFTER ONE CHARGE
+* The model is loaded by the project's ngspice start-up file, and its parameters come from the block runs.
+Vdd vdd 0 {vdd}
+.include benches/sources.inc
+.include chain.inc
+Nchain in hit vth trim0 trim1 trim2 trim3 trim4 trim5 iamp ifb ish idac vdd 0 chain
+.csparam amplitude = {charge / 1n}
+
+.control
+save v(nchain#sh) v(nchain#out) i(vsense)
+alter @idet[pulse] = [ 0 $&amplitude 1u 0.1n 0.1n 0.9n 1 ]
+tran 0.5n 5u 0 2n
+let iin = i(vsense)
+set wr_singlescale
+set wr_vecnames
+wrdata chain_pulse.txt v(nchain#sh) v(nchain#out) iin
+.endc
+.end

@@ -1,0 +1,337 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cedra import extract, measure, model
+from cedra.extract import ExtractionError
+from cedra.waveform import Table
+from test_measure import crrc, detector, grid
+
+FREQUENCY = np.logspace(4, 9, 101)
+OMEGA = 2 * np.pi * FREQUENCY
+
+
+def amplifier_runs(gm=0.4e-3, pole=120e6, gout=1.2e-6, cin=0.34e-12, cout=0.11e-12, feedthrough=0.5e-15):
+    transfer = gm / (1 + 1j * FREQUENCY / pole)
+    input_driven = (1j * OMEGA * (cin + feedthrough), transfer - 1j * OMEGA * feedthrough)
+    output_driven = (-1j * OMEGA * feedthrough, gout + 1j * OMEGA * (cout + feedthrough))
+    return input_driven, output_driven
+
+
+# AMPLIFIER
+
+def test_amplifier_gives_back_its_parameters():
+    input_driven, output_driven = amplifier_runs()
+    found = extract.amplifier(FREQUENCY, input_driven, output_driven)
+    assert found.gm == pytest.approx(0.4e-3, rel=1e-3)
+    assert found.pole == pytest.approx(120e6, rel=0.02)
+    assert found.gout == pytest.approx(1.2e-6, rel=1e-6)
+    assert found.cin == pytest.approx(0.34e-12, rel=1e-6)
+    assert found.cout == pytest.approx(0.11e-12 + 0.5e-15, rel=1e-6)
+    assert found.feedthrough == pytest.approx(0.5e-15, rel=1e-6)
+
+
+def test_amplifier_pole_follows_a_factor_of_two():
+    slow = extract.amplifier(FREQUENCY, *amplifier_runs(pole=60e6))
+    fast = extract.amplifier(FREQUENCY, *amplifier_runs(pole=120e6))
+    assert fast.pole / slow.pole == pytest.approx(2, rel=0.02)
+
+
+def test_amplifier_with_its_ports_swapped_fails():
+    input_driven, output_driven = amplifier_runs()
+    with pytest.raises(ExtractionError, match="transconductance"):
+        extract.amplifier(FREQUENCY, (input_driven[0], -input_driven[1]), output_driven)
+
+
+def test_amplifier_with_a_garbled_point_fails():
+    input_driven, output_driven = amplifier_runs()
+    garbled = input_driven[1].copy()
+    garbled[40] = np.nan
+    with pytest.raises(ExtractionError, match="not finite"):
+        extract.amplifier(FREQUENCY, (input_driven[0], garbled), output_driven)
+
+
+def test_amplifier_run_that_stops_short_fails():
+    input_driven, output_driven = amplifier_runs()
+    short = FREQUENCY < 5e5
+    with pytest.raises(ExtractionError):
+        extract.amplifier(FREQUENCY[short], tuple(column[short] for column in input_driven), tuple(column[short] for column in output_driven))
+
+
+# NODE LOADS AND ELEMENTS BETWEEN PORTS
+
+def test_ground_admittance_sums_the_ports():
+    # 200 fF and 1 uS to the supplies, and 1 pF to a held port that must not count
+    to_port = 1j * OMEGA * 1e-12
+    driven = 1e-6 + 1j * OMEGA * 1.2e-12
+    capacitance, conductance = extract.ground_admittance(FREQUENCY, [driven, -to_port])
+    assert capacitance == pytest.approx(0.2e-12, rel=1e-6)
+    assert conductance == pytest.approx(1e-6, rel=1e-6)
+
+
+def test_transfer_gives_conductance_and_capacitance_with_their_signs():
+    # A long channel's delay shows as a capacitance below zero across the element
+    conductance, capacitance = extract.transfer(FREQUENCY, -(6e-6 - 1j * OMEGA * 21e-15))
+    assert conductance == pytest.approx(6e-6, rel=1e-6)
+    assert capacitance == pytest.approx(-21e-15, rel=1e-6)
+    conductance, capacitance = extract.transfer(FREQUENCY, -(3e-6 + 1j * OMEGA * 29e-15))
+    assert capacitance == pytest.approx(29e-15, rel=1e-6)
+
+
+def test_line_delay_of_a_long_channel():
+    current = -(7e-6 / (1 + 1j * OMEGA * 5e-9) + 1j * OMEGA * 12e-15)
+    assert extract.line_delay(FREQUENCY, current, 7e-6) == pytest.approx(5e-9, rel=0.02)
+    assert extract.line_delay(FREQUENCY, -(7e-6 / (1 + 1j * OMEGA * 10e-9)), 7e-6) == pytest.approx(10e-9, rel=0.02)
+
+
+def test_line_delay_not_seen_in_a_short_run():
+    low = FREQUENCY < 1e6
+    with pytest.raises(ExtractionError, match="delay is not seen"):
+        extract.line_delay(FREQUENCY[low], -(7e-6 / (1 + 1j * OMEGA[low] * 5e-9)), 7e-6)
+
+
+# MOS RESISTORS
+
+STEPS = np.array([size * sign for size in (0.005, 0.01, 0.02, 0.04, 0.08, 0.13, 0.2, 0.3) for sign in (1, -1)])
+
+
+def test_polynomial_gives_back_its_coefficients():
+    coefficients = (6e-6, 4e-6, 5e-5, -3e-5, -2e-5)
+    currents = sum(value * STEPS ** (power + 1) for power, value in enumerate(coefficients))
+    found, error = extract.polynomial(STEPS, currents)
+    assert found == pytest.approx(coefficients, rel=1e-6)
+    assert error < 1e-9
+
+
+def test_polynomial_holds_the_small_signal_conductance_of_a_saturating_curve():
+    currents = 1e-6 * np.tanh(STEPS / 0.2)
+    found, error = extract.polynomial(STEPS, currents)
+    assert found[0] == pytest.approx(5e-6, rel=2e-3)
+    assert 0 < error < 0.05
+
+
+def test_polynomial_refuses_a_current_against_its_step():
+    with pytest.raises(ExtractionError, match="against its own sign"):
+        extract.polynomial(STEPS, -6e-6 * STEPS)
+
+
+def test_polynomial_needs_steps_of_both_signs():
+    with pytest.raises(ExtractionError, match="each sign"):
+        extract.polynomial(np.abs(STEPS), 6e-6 * np.abs(STEPS))
+
+
+def test_level_sensitivity_gives_the_relative_change_per_volt():
+    currents = 6e-6 * STEPS
+    shifted = currents * (1 + 4.0 * -0.02)
+    assert extract.level_sensitivity(STEPS, currents, shifted, -0.02) == pytest.approx(4.0, rel=1e-9)
+    assert extract.level_sensitivity(STEPS, currents, currents * (1 - 4.0 * -0.02), -0.02) == pytest.approx(-4.0, rel=1e-9)
+
+
+def test_level_sensitivity_refuses_an_unshifted_run():
+    currents = 6e-6 * STEPS
+    with pytest.raises(ExtractionError, match="not shifted"):
+        extract.level_sensitivity(STEPS, currents, currents, 0.0)
+
+
+def test_step_levels_read_each_window():
+    time = np.linspace(0, 4e-6, 4001)
+    level = np.where(time < 1e-6, 0.0, np.where(time < 2e-6, 0.1, np.where(time < 3e-6, 0.0, -0.1)))
+    current = 6e-6 * level + 1e-9
+    levels, currents = extract.step_levels(time, level, current, [(1.1e-6, 1.9e-6), (2.1e-6, 2.9e-6), (3.1e-6, 3.9e-6)])
+    assert levels == pytest.approx([0.1, 0.0, -0.1], abs=1e-12)
+    assert currents - currents[1] == pytest.approx([6e-7, 0.0, -6e-7], rel=1e-9)
+
+
+def test_step_levels_refuse_an_empty_window():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ExtractionError, match="fewer than 3"):
+        extract.step_levels(time, time, time, [(0.5e-6, 0.55e-6)])
+
+
+# AMPLIFIER INPUT CURVE
+
+def test_transconductor_has_its_slope_and_its_bound():
+    offset = np.array([-1e-4, 0.0, 1e-4, 0.2])
+    current = extract.transconductor(offset, 0.4e-3, 7.5e-6, 0.15)
+    assert (current[2] - current[0]) / 2e-4 == pytest.approx(0.4e-3, rel=1e-3)
+    assert current[1] == pytest.approx(0.0, abs=1e-12)
+    assert current[3] == pytest.approx(7.5e-6, rel=1e-3)
+
+
+def test_input_curve_gives_back_slope_bound_and_scale():
+    level = 1.22
+    sweep = level + np.arange(-0.06, 0.0601, 0.002)
+    current = 2e-8 + extract.transconductor(sweep - level, 0.4e-3, 7.4e-6, 0.18)
+    gm, sink, scale, error = extract.input_curve(sweep, current, level)
+    assert gm == pytest.approx(0.4e-3, rel=0.01)
+    assert sink == pytest.approx(7.4e-6, rel=1e-3)
+    assert scale == pytest.approx(0.18, rel=0.01)
+    assert error < 0.01
+    _, _, wider, _ = extract.input_curve(sweep, 2e-8 + extract.transconductor(sweep - level, 0.4e-3, 7.4e-6, 0.36), level)
+    assert wider / scale == pytest.approx(2, rel=0.02)
+
+
+def test_input_curve_without_a_bound_fails():
+    level = 1.22
+    sweep = level + np.arange(-0.06, 0.0601, 0.002)
+    with pytest.raises(ExtractionError, match="no bound"):
+        extract.input_curve(sweep, 0.4e-3 * (sweep - level), level)
+
+
+# AMPLIFIER OUTPUT CURVE
+
+def test_output_curve_scales_the_dc_curve_to_the_small_signal_conductance():
+    # A cascode near its rail: the conductance falls as the output moves away from it
+    sweep = np.arange(0.7, 1.2201, 0.005)
+    offset = sweep - 1.2
+    current = 2e-6 * offset + 1e-6 * offset ** 2 + 3e-5
+    found, error = extract.output_curve(sweep, current, 1.2, 2.5e-6)
+    assert found[0] == pytest.approx(2.5e-6, rel=1e-6)
+    assert found[1] == pytest.approx(1.25e-6, rel=1e-4)
+    assert error < 1e-6
+
+
+def test_output_curve_needs_the_level_inside_the_sweep():
+    sweep = np.arange(0.7, 1.1, 0.005)
+    with pytest.raises(ExtractionError, match="misses the level"):
+        extract.output_curve(sweep, 1e-6 * (sweep - 1.2), 1.2, 1e-6)
+
+
+# BOUNDED FEEDBACK
+
+def test_feedback_gives_bound_slope_and_copies():
+    sweep = np.linspace(-0.3, 0.3, 601)
+    found = extract.feedback(sweep, 1.25e-9 * np.tanh(sweep / 0.027), sweep, 6 * 1.25e-9 * np.tanh(sweep / 0.027))
+    assert found.bound == pytest.approx(1.25e-9, rel=1e-6)
+    assert found.slope == pytest.approx(0.027, rel=1e-3)
+    assert found.copies == pytest.approx(6, rel=1e-6)
+
+
+def test_feedback_with_its_sign_reversed_fails():
+    sweep = np.linspace(-0.3, 0.3, 601)
+    with pytest.raises(ExtractionError):
+        extract.feedback(sweep, -1.25e-9 * np.tanh(sweep / 0.027), sweep, 6 * 1.25e-9 * np.tanh(sweep / 0.027))
+
+
+# TRIM DAC
+
+def test_dac_gives_back_unequal_weights_in_order():
+    weights = (-61e-9, -125e-9, -249e-9, -497e-9, -985e-9, -1960e-9)
+    codes = np.arange(64)
+    currents = 9e-6 + sum(weight * ((codes >> bit) & 1) for bit, weight in enumerate(weights))
+    found = extract.dac(currents)
+    assert found.base == pytest.approx(9e-6, rel=1e-9)
+    assert found.weights == pytest.approx(weights, rel=1e-9)
+    assert found.residual < 1e-15
+
+
+def test_dac_residual_shows_a_code_off_its_bits():
+    currents = np.arange(64) * 60e-9
+    currents[17] += 30e-9
+    assert extract.dac(currents).residual > 20e-9
+
+
+def test_dac_needs_every_code():
+    with pytest.raises(ExtractionError, match="expected 64"):
+        extract.dac(np.zeros(63))
+
+
+# DISCRIMINATOR
+
+def test_discriminator_converts_span_and_delay():
+    found = extract.discriminator(0.3e-3, 0.75e-3, 2.197e-6 * 2, 92e-9)
+    assert found.slope == pytest.approx(2e-6, rel=1e-3)
+    assert found.delay == pytest.approx(92e-9 / math.log(2), rel=1e-9)
+    assert found.hysteresis == 0.75e-3
+    assert found.offset == 0.3e-3
+
+
+@pytest.mark.parametrize("hysteresis, span, delay", [(-0.75e-3, 1e-6, 92e-9), (0.75e-3, -1e-6, 92e-9), (0.75e-3, 1e-6, -92e-9)])
+def test_discriminator_refuses_a_figure_of_the_wrong_sign(hysteresis, span, delay):
+    with pytest.raises(ExtractionError):
+        extract.discriminator(0.3e-3, hysteresis, span, delay)
+
+
+# NETLIST
+
+NETLIST = """* two cells
+.subckt cedra_fb in out x ifb vdd vss
+X3 in out sky130_fd_pr__cap_mim_m3_1 l=6.83 w=6.83
+X7 out in sky130_fd_pr__cap_mim_m3_1
++ l=6.83 w=6.83 $ the second unit
+X2 vss vss sky130_fd_pr__cap_mim_m3_1 l=6.83 w=6.83
+Cw5 in out 1.03653e-14
+Cw7 in vss 4.7f
+.ends
+.subckt cedra_shnet out x s sh lift lvl ish ifb vdd vss
+XRlift lift sh vss sky130_fd_pr__res_high_po w=0.35 l=24.5
+.ends
+"""
+
+
+def test_netlist_capacitors_between_two_nodes_in_either_order():
+    cells = extract.subcircuits(NETLIST)
+    units, plain = extract.capacitors(cells["cedra_fb"][1], "in", "out")
+    assert units == [(6.83, 6.83), (6.83, 6.83)]
+    assert plain == pytest.approx(10.3653e-15)
+    assert extract.resistors(cells["cedra_shnet"][1], "sh", "lift") == [(0.35, 24.5)]
+
+
+@pytest.mark.parametrize("text, value", [("10f", 10e-15), ("2.5meg", 2.5e6), ("1e-3", 1e-3), ("3.3kOhm", 3.3e3), ("7", 7.0)])
+def test_number_reads_spice_suffixes(text, value):
+    assert extract.number(text) == pytest.approx(value)
+
+
+def test_number_refuses_words():
+    with pytest.raises(ExtractionError):
+        extract.number("ten")
+
+
+def test_netlist_with_an_open_subcircuit_fails():
+    with pytest.raises(ExtractionError, match="never closed"):
+        extract.subcircuits(".subckt cedra_fb in out\nC1 in out 1f\n")
+
+
+# CHANNEL AGAINST MODEL
+
+def pulse_table(peak_v, csa_steps):
+    time = grid(stop=5e-6)
+    current = detector(time, 50e-6)
+    start = measure.pulse_start(time, current)
+    csa = 1.2 - np.interp(time - start, [0, 50e-9, 250e-9, 1000e-9, 5e-6], [0, *csa_steps, csa_steps[-1]], left=0)
+    return Table(Path("synthetic"), ("time", "sh", "out", "iin"), (time, 0.9 + crrc(time, peak_v), csa, current))
+
+
+def test_compare_gives_the_peak_error_and_the_csa_errors():
+    channel = pulse_table(0.150, (0.200, 0.220, 0.230))
+    chain = pulse_table(0.153, (0.198, 0.221, 0.230))
+    figures = model.compare(channel, chain)
+    assert figures["peak_error_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["peak_error_signed_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["model_gain_mv_fc"] == pytest.approx(153 / 50, rel=2e-3)
+    assert figures["csa_error_50ns_pct"] == pytest.approx(-1.0, rel=1e-3)
+    assert figures["csa_error_250ns_pct"] == pytest.approx(100 / 220, rel=1e-3)
+    assert figures["csa_error_1000ns_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_compare_keeps_the_error_a_magnitude_in_both_orders():
+    low = pulse_table(0.147, (0.200, 0.220, 0.230))
+    high = pulse_table(0.150, (0.200, 0.220, 0.230))
+    assert model.compare(high, low)["peak_error_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert model.compare(high, low)["peak_error_signed_pct"] == pytest.approx(-2.0, rel=1e-3)
+    assert model.compare(low, high)["peak_error_signed_pct"] == pytest.approx(100 * 3 / 147, rel=1e-3)
+
+
+def test_model_bench_without_its_environment_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model.main([]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_printed_figures_must_all_be_there():
+    log = "v(in) = 1.2225400000e+00\nnoise\nv(xchannel.out) = 1.22e+00\n"
+    assert model.printed(log, {"v(in)", "v(xchannel.out)"}) == {"v(in)": 1.22254, "v(xchannel.out)": 1.22}
+    with pytest.raises(model.ModelError, match="v\\(xchannel.sh\\)"):
+        model.printed(log, {"v(in)", "v(xchannel.sh)"})

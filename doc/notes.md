@@ -105,3 +105,39 @@ We draw cedra_amp and cedra_fb with layout/cedra_amp.tcl and layout/cedra_fb.tcl
 - **Device names lost in the noise table.** With the core extracted, M1 and M4 become one device a finger under extraction's own names, so the noise table's leading devices lost M1, which makes 22 % of the output noise power, and showed Mf as x16. `make noise-table` now runs on the schematic, and the signoff run judges the ENC on the extracted core (392 e at worst, against 392 e on the schematic).
 - **Device margins on drawn cells.** The dcop bench read the margins of cedra_amp and cedra_fb by instance name, which extraction renumbers. It now reads their labelled nets (d1, d4, sb and line), and the margins bench, which `make dcop` runs on the schematic, reads their devices.
 
+
+## Peaking time at both charges
+
+The pulse bench judged the peaking time at 80 fC only, where it is shortest. At 1 fC the fixed-gate halves of Rd and Ri stay in triode and the pulse is slower, 357 ns at ff_rchigh against the 350 ns limit. The bench now prints the peaking time at 1 fC and at 80 fC under one name. Figures come from `signoff sim` of the pulse bench with the core extracted.
+
+| Corner | 1 fC before / after (ns) | 80 fC before / after (ns) |
+|---|---|---|
+| tt | 295 / 269 | 245 / 225 |
+| ss | 305 / 277 | 257 / 233 |
+| ss_rclow | 249 / 227 | 191 / 177 |
+| ff | 293 / 269 | 255 / 233 |
+| ff_rchigh | 357 / 327 | 321 / 293 |
+
+- **A 10 % cut was too small.** With Rd and Ri about 8 % lower, 1 fC at ff_rchigh only fell from 357 to 341 ns, since about 150 ns of the peaking time comes from the CSA's rise and the shaper's own bandwidth and does not scale with the time constants. Rd's halves are now 3.43 um wide and Ri's 2.00 um, which shortens both time constants by 13.5 % and keeps Rd Cd = Ri Ci within 0.1 %.
+- **Width and resistance do not scale one for one.** Rd fell 13.5 % for a 14.6 % wider device, and Ri's MOS part 14.5 % for 15.5 %, because of the models' narrow-width terms. We checked both against the rd_kohm and ri_kohm figures of the dcop bench.
+- **Gain lost with the shorter shaping.** The gain fell 1.5 to 2.2 % at every corner, since the fixed delays take a larger share of a shorter pulse. ff_rchigh at code 0 went from 2.625 to 2.578 mV/fC, against 2.55. The re-centring of the gain waits for Cf's redraw at its model size (design review F18).
+- **Readers broke on the doubled figure.** `read_figures` refuses a name printed twice, and the crossings reader wanted `_code` copies. The start-up table reads peaking_ns_80fc, and the crossings reader accepts any copy named after the figure.
+
+## Channel model
+
+model/cedra_chain.va holds the chain as nodes and elements, and the model bench takes every parameter from block runs at the corner being judged (python3 -m cedra.model). It then runs the model and the transistor channel at 50 fC, and model_agreement judges the shaper peaks. Figures below come from `signoff sim signoff/cedra.toml model` with the core extracted. The first two attempts ran before the peaking re-centre above.
+
+| Attempt | Peak error at 50 fC | Where it fails |
+|---|---|---|
+| 1. Linear amplifiers, Rd and Ri as polynomials from steps read 0.35 to 0.6 us after each step, node capacitances from the netlist only | +0.22 % at tt | A cancellation. The shaper's small-signal gain was 2.7 % low at 100 kHz. |
+| 2. Every node's load and the capacitance across Rd and Ri from the network's AC run, LIFT's conductance to the supplies, and SH's load of the DAC and the discriminator | -2.56 % at tt | Small-signal within 0.7 % from 10 kHz to 1.3 MHz and 0.16 % at 5 fC, but the error grows with the charge. |
+| 3. The amplifiers' output conductance as a curve from a DC sweep of the output, scaled to its 100 kHz value | tt -2.7 %, ff -3.5 %, ff_rchigh -2.6 % (was -7.0 % at ff) | At ff the CSA sits 0.43 V under vdd, where its output conductance falls from 2.6 to 0.95 uS over the pulse's swing. |
+| 4. The resistors' dependence on S's level, the input device's exponential current with the sink's bound, and Rd's channel delay | ss -1.2 %, ss_rclow -1.9 %, tt -3.3 %, ff -4.1 %, ff_rchigh -3.2 % | 1 fC agrees exactly at tt, while at 50 fC the channel peaks 20 ns earlier than the model. |
+
+- **Cancelling errors.** The first model agreed at tt only because two errors of 2.7 % cancelled. LIFT carries 0.7 uS to the supplies through the DAC's sources, which lengthens Ri's transimpedance by 1.6 %, and the polynomial's small-signal term was 1 % above the AC conductance. We now weight each step of the polynomial by its own current, and the model's small-signal response is compared with the channel's before any pulse.
+- **A negative capacitance across Rd.** The AC run gives -21 fF across Rd at 1 MHz, the delay of its long channel, but +9 fF at 100 MHz. A negative capacitor kicked S the wrong way on the CSA's fast edge. Rd now passes each end's voltage to the other after a first-order delay read from where its conductance falls to half (5.2 ns at tt), and the capacitance across it is what remains.
+- **S moves on a large pulse.** The shaper's input falls 19 mV on 50 fC, and the halves of Rd and Ri whose gates are fixed lose up to 14 % of their current with it. The resistor steps now run a second time with S and the swept side 20 mV lower, which gives 6.2 /V for Rd and 4.4 /V for Ri at tt. With it, the model's Rd and Ri currents on the channel's own node voltages come within 3 % and 1 % of the devices' currents.
+- **The CSA's current is bounded.** Its cascodes carry 7.4 uA, and an input 25 mV high turns M2 off, so a polynomial in the input missed by 9 %. The model takes the input device's exponential current above the bleed against the fixed sink, which fits the DC sweep within 1.6 %.
+- **Model gain at ff_rchigh.** The channel's gain at ff_rchigh is 2.63 mV/fC at 50 fC after the re-centre above, and the model reads 3 % low, so our own model_gain row misses there.
+
+The last attempt is the model as it stands. It meets model_agreement at ss and ss_rclow and misses it at tt, ff and ff_rchigh, so the row stays in signoff/pending. What remains is large-signal: the channel's peaking time falls from 269 ns at 1 fC to 241 ns at 50 fC at tt, and the model's only to 261 ns, while each element we modelled carries the channel's current on the channel's own node voltages within 3 %.

@@ -48,8 +48,8 @@ XChold2 hold xgate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ unit 2 of Chold
 * RI HALVES
 * Ri returns to LIFT, which Rlift holds one pre-shift above SH. Ri carries no DC current, so it stays
 * at its linear point at every code, and a current noise at LIFT reaches S only through Rlift / Ri.
-XMri1 lift gate s lvl sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um sets Ri near 281 kOhm at tt, so that with Rlift Ri Ci = Rd Cd
-XMri2 lift shgate s lvl sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate follows LIFT, sized as the fixed half
+XMri1 lift gate s lvl sky130_fd_pr__pfet_01v8_lvt w=1.95 l=8 ad=0.57 as=0.57 pd=4.48 ps=4.48 $ 1.95 um sets Ri near 288 kOhm at tt, so that with Rlift Ri Ci = Rd Cd
+XMri2 lift shgate s lvl sky130_fd_pr__pfet_01v8_lvt w=1.95 l=8 ad=0.57 as=0.57 pd=4.48 ps=4.48 $ gate follows LIFT, sized as the fixed half
 XMdio shgate shgate lift lift sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ short, so the follower tracks within 15 ns; 0.3 of the replica current per W/L lifts its gate by 0.45 Vov
 XNdio shgate ish vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=4 ad=1.45 as=1.45 pd=11.45 ps=11.45 $ half of ish, large for low flicker noise
 
@@ -63,10 +63,10 @@ XPfeed feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=0.58 as=0.58 pd=4.58
 XPlift lift feed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA into LIFT
 
 * INTEGRATOR CAPACITOR AND NULLING RESISTOR
-XCi1 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 1 of Ci, 4 x 136 fF centres the gain near 2.90 mV/fC at tt
-XCi2 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 2 of Ci, 4 x 136 fF centres the gain near 2.90 mV/fC at tt
-XCi3 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 3 of Ci, 4 x 136 fF centres the gain near 2.90 mV/fC at tt
-XCi4 s null sky130_fd_pr__cap_mim_m3_1 w=8.06 l=8.06 $ unit 4 of Ci, 4 x 136 fF centres the gain near 2.90 mV/fC at tt
+XCi1 s null sky130_fd_pr__cap_mim_m3_1 w=7.96 l=7.96 $ unit 1 of Ci, 4 x 133 fF centres the gain near 2.96 mV/fC at tt
+XCi2 s null sky130_fd_pr__cap_mim_m3_1 w=7.96 l=7.96 $ unit 2 of Ci, 4 x 133 fF centres the gain near 2.96 mV/fC at tt
+XCi3 s null sky130_fd_pr__cap_mim_m3_1 w=7.96 l=7.96 $ unit 3 of Ci, 4 x 133 fF centres the gain near 2.96 mV/fC at tt
+XCi4 s null sky130_fd_pr__cap_mim_m3_1 w=7.96 l=7.96 $ unit 4 of Ci, 4 x 133 fF centres the gain near 2.96 mV/fC at tt
 XRn null sh vss sky130_fd_pr__res_high_po w=0.35 l=3.5 $ near 2 / gm of M1, moves the zero of Ci into the left half plane
 
 * OUTPUT LOAD

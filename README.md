@@ -1,6 +1,6 @@
 # CEDRA
 
-CEDRA is a SKY130 hard macro for one readout channel of a silicon strip tracker. A charge-sensitive amplifier (CSA) integrates the charge of a strip of up to 2 pF, a first-order CR-RC shaper turns its step into a pulse of about 260 ns peaking time, and a continuous-time discriminator compares the pulse with a threshold and drives the hit bit. A 6-bit current DAC moves the shaper baseline so that every channel of a chip fires at the same charge after production trim. Every block is a hand-written SPICE subcircuit in `cells/`. The core, the amplifier cedra_amp and the feedback cell cedra_fb, is drawn by two Magic Tcl scripts in `layout/`, and every row is judged with the core extracted and the other blocks as schematics.
+CEDRA is a SKY130 hard macro for one readout channel of a silicon strip tracker. A charge-sensitive amplifier (CSA) integrates the charge of a strip of up to 2 pF, a first-order CR-RC shaper turns its step into a pulse that peaks about 270 ns after a 1 fC charge and 225 ns after 80 fC at typical, and a continuous-time discriminator compares the pulse with a threshold and drives the hit bit. A 6-bit current DAC moves the shaper baseline so that every channel of a chip fires at the same charge after production trim. Every block is a hand-written SPICE subcircuit in `cells/`. The core, the amplifier cedra_amp and the feedback cell cedra_fb, is drawn by two Magic Tcl scripts in `layout/`, and every row is judged with the core extracted and the other blocks as schematics.
 
 ```
                Cf (MIM, 206 fF)
@@ -14,6 +14,28 @@ CEDRA is a SKY130 hard macro for one readout channel of a silicon strip tracker.
                                                                   |        +--< cedra_dac <-- TRIM[5:0]
                                                                   +--||(Ci)--[Rn]-----+
 ```
+
+The same chain is held as nodes and elements in one Verilog-A file, model/cedra_chain.va, with the channel's pins. `make model` compiles it with OpenVAF into build/model, and signoff loads it into every simulation. The model bench (python3 -m cedra.model) takes every parameter from block runs at the corner being judged and from the simulated netlist's capacitors, and never from the channel's pulse.
+
+```
+ IN --+-- CSA: transconductance with the sink's bound, output conductance curve,   --> CSA_OUT
+      |        input capacitance, second pole; Cf and Mf's bounded current
+ CSA_OUT --||(Cd)--+ X --[Rd: polynomial, S-level term, channel delay]--+ S
+                   +--[N copies of Mf's current]                        |
+ S --[ shaper amplifier, as the CSA's ]--+ SH --[ tanh, offset, hysteresis state, first-order delay ]-- HIT
+ LIFT --[Ri: polynomial, S-level term]-- S,  LIFT --[Rlift]-- SH,  DAC: code-0 current and one weight a bit into LIFT and SH
+```
+
+| Block run (benches/model) | Parameters |
+|---|---|
+| operating.sp, the channel at its operating point | every level the others hold |
+| amplifier.sp, AC run and DC sweeps of each amplifier | gm, bound and exponential scale, output conductance curve, input and output capacitance, second pole |
+| network.sp, AC run of the shaper network with the DAC and the discriminator | node loads, capacitance across Rd and Ri, Rd's channel delay, LIFT's conductance |
+| resistors.sp, steps of X and of LIFT, then again with S 20 mV lower | Rd and Ri polynomials and their S-level terms |
+| feedback.sp, DC sweeps and AC run of cedra_fb | Mf's bound and slope, the copies' ratio, the feedback cell's node loads |
+| dac.sp, every code | code-0 current and bit weights into LIFT and SH |
+| discriminator.sp, at the channel's baseline | offset, slope, hysteresis, delay |
+| the netlist, with one of each unit simulated | Cf, Cd, Ci, Cl, Rlift, Rn |
 
 The feedback is the compensated MOS feedback of the plan. Mf, its replica diode Mr and six copies Mz share one gate line and one p-well tied to the CSA output, so the feedback current stays bounded on a large pulse and the copy into the shaper stays exact. Rd and Ri are each two matched lvt PMOS halves, one gate referred to the fixed side and one following the moving side, so the pair stays linear over the shaper's swing. Rd's following gate is coupled from X by a capacitor and restored to the resistor replica through Mrestore, a MOS whose gate line rides a diode drop above that gate in the manner of Mf, so it passes at most 1.1 nA on a pulse and settles within tens of microseconds after power-up, whatever leaks into it. The filter capacitors of both cascode lines go to vdd, so after a supply ramp the CSA input reaches its level from below through Mf's fast direction.
 
@@ -55,7 +77,7 @@ The tests of the measurement package and the trim procedure:
 
     make test
 
-Both commands run `scripts/setup.sh` first, which installs what is missing (ngspice and make from Debian, numpy, pytest and matplotlib from PyPI). The project also needs `signoff`, the sign-off command installed on this machine, and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/cedra.toml` judges every row at every corner, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests, builds the layout, runs `signoff run signoff/cedra_core.toml` (DRC, LVS, extraction and the CSA's phase margin on the drawn core) and the whole channel's signoff run, and prints signoff/pending. Magic, from Debian where it is missing, draws the core. `make layout` writes its GDS under build/layout, and every make target that simulates builds it first. The channel's signoff run took 21 minutes on 8 cores on 2026-12-23 with the core extracted, and the core's run under a minute.
+Both commands run `scripts/setup.sh` first, which installs what is missing (ngspice and make from Debian, numpy, pytest and matplotlib from PyPI). The project also needs `signoff`, the sign-off command installed on this machine, `openvaf`, which compiles the Verilog-A model, and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/cedra.toml` judges every row at every corner, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests, builds the layout and the model (`make model`), runs `signoff run signoff/cedra_core.toml` (DRC, LVS, extraction and the CSA's phase margin on the drawn core) and the whole channel's signoff run, and prints signoff/pending. Magic, from Debian where it is missing, draws the core. `make layout` writes its GDS under build/layout, and every make target that simulates builds it first. The channel's signoff run took 21 minutes on 8 cores on 2026-12-23 with the core extracted, and the core's run under a minute.
 
 Longer runs are make targets whose results are committed, each with its generator in `scripts/`:
 
@@ -72,8 +94,9 @@ Longer runs are make targets whose results are committed, each with its generato
 | Folder | Contents |
 |---|---|
 | cells | One subcircuit a file. Signoff lists the leaf cells, and the benches include the levels cedra_csa, cedra_shaper and cedra_channel. |
-| benches | ngspice decks, one for each bench of signoff/cedra.toml, and `sources.inc` with the bench's sources around the channel pins |
-| cedra | Python measurements (peak, peaking time, return, INL fit, ENC, DAC steps, phase margin, repeat ratio, start-up settling) and the trim procedure |
+| benches | ngspice decks, one for each bench of signoff/cedra.toml, `sources.inc` with the bench's sources around the channel pins and `bias.inc` with the bias sources alone, and the model bench's block decks in benches/model |
+| cedra | Python measurements (peak, peaking time, return, INL fit, ENC, DAC steps, phase margin, repeat ratio, start-up settling), the trim procedure, and the model bench with its parameter extraction (model.py, extract.py) |
+| model | The Verilog-A chain, checked by scripts/model_check.py for constructs that OpenVAF compiles wrongly before `make model` compiles it |
 | tests | pytest tests, with their own inputs and the planted faults' patches in tests/cases |
 | layout | One Magic Tcl script a drawn cell, placing the kit's device generators and wiring them. `make layout` writes the GDS under build/layout. |
 | signoff | The locked limits, the two configurations (cedra.toml for the channel, cedra_core.toml for the drawn core) and the pending list |

@@ -120,7 +120,7 @@ The pulse bench judged the peaking time at 80 fC only, where it is shortest. At 
 
 - **A 10 % cut was too small.** With Rd and Ri about 8 % lower, 1 fC at ff_rchigh only fell from 357 to 341 ns, since about 150 ns of the peaking time comes from the CSA's rise and the shaper's own bandwidth and does not scale with the time constants. Rd's halves are now 3.43 um wide and Ri's 2.00 um, which shortens both time constants by 13.5 % and keeps Rd Cd = Ri Ci within 0.1 %.
 - **Width and resistance do not scale one for one.** Rd fell 13.5 % for a 14.6 % wider device, and Ri's MOS part 14.5 % for 15.5 %, because of the models' narrow-width terms. We checked both against the rd_kohm and ri_kohm figures of the dcop bench.
-- **Gain lost with the shorter shaping.** The gain fell 1.5 to 2.2 % at every corner, since the fixed delays take a larger share of a shorter pulse. ff_rchigh at code 0 went from 2.625 to 2.578 mV/fC, against 2.55. The re-centring of the gain waits for Cf's redraw at its model size (design review F18).
+- **Gain lost with the shorter shaping.** The gain fell 1.5 to 2.2 % at every corner, since the fixed delays take a larger share of a shorter pulse. ff_rchigh at code 0 went from 2.625 to 2.578 mV/fC, against 2.55, and the model's gain there read 2.544 mV/fC, so our own model_gain row missed and the Ci fault could catch nothing. Ci's units are now 7.96 um (4 x 133 fF) and Ri's halves 1.95 um, which keeps Ri Ci = Rd Cd (Ri 288.3 kOhm at tt from the dcop bench) and raises the gain by 2.2 %, to 2.633 to 2.682 mV/fC at ff_rchigh and 3.231 to 3.237 at ss_rclow. The peaking times moved by under 2 ns.
 - **Readers broke on the doubled figure.** `read_figures` refuses a name printed twice, and the crossings reader wanted `_code` copies. The start-up table reads peaking_ns_80fc, and the crossings reader accepts any copy named after the figure.
 
 ## Channel model
@@ -138,6 +138,6 @@ model/cedra_chain.va holds the chain as nodes and elements, and the model bench 
 - **A negative capacitance across Rd.** The AC run gives -21 fF across Rd at 1 MHz, the delay of its long channel, but +9 fF at 100 MHz. A negative capacitor kicked S the wrong way on the CSA's fast edge. Rd now passes each end's voltage to the other after a first-order delay read from where its conductance falls to half (5.2 ns at tt), and the capacitance across it is what remains.
 - **S moves on a large pulse.** The shaper's input falls 19 mV on 50 fC, and the halves of Rd and Ri whose gates are fixed lose up to 14 % of their current with it. The resistor steps now run a second time with S and the swept side 20 mV lower, which gives 6.2 /V for Rd and 4.4 /V for Ri at tt. With it, the model's Rd and Ri currents on the channel's own node voltages come within 3 % and 1 % of the devices' currents.
 - **The CSA's current is bounded.** Its cascodes carry 7.4 uA, and an input 25 mV high turns M2 off, so a polynomial in the input missed by 9 %. The model takes the input device's exponential current above the bleed against the fixed sink, which fits the DC sweep within 1.6 %.
-- **Model gain at ff_rchigh.** The channel's gain at ff_rchigh is 2.63 mV/fC at 50 fC after the re-centre above, and the model reads 3 % low, so our own model_gain row misses there.
+- **Model gain at ff_rchigh.** After the peaking re-centre the channel's gain at ff_rchigh was 2.63 mV/fC at 50 fC, and the model read 3 % low, 2.544 mV/fC, under our own model_gain row. The gain re-centre above brings the model to 2.597 mV/fC there.
 
 The last attempt is the model as it stands. It meets model_agreement at ss and ss_rclow and misses it at tt, ff and ff_rchigh, so the row stays in signoff/pending. What remains is large-signal: the channel's peaking time falls from 269 ns at 1 fC to 241 ns at 50 fC at tt, and the model's only to 261 ns, while each element we modelled carries the channel's current on the channel's own node voltages within 3 %.

@@ -371,7 +371,7 @@ The drawn and extracted channel was reviewed by simulation on a clean clone, and
      - The pulse bench measured the peaking time at 80 fC only, where it is shortest. At 1 fC it was 357 ns at ff_rchigh.
      - Breaks peaking at ff_rchigh
      - The pulse bench prints the peaking time at 1 fC and at 80 fC under one name. Rd's halves are 3.43 um and Ri's 2.00 um wide, which shortens both time constants by 13.5 % with Rd Cd = Ri Ci kept (doc/notes.md, Peaking time at both charges).
-     - Row peaking at five corners, now 177 to 327 ns. tests/test_post.py holds two unequal peaking times so that a swapped or doubled record fails.
+     - Row peaking at five corners, now 177 to 329 ns. tests/test_post.py holds two unequal peaking times so that a swapped or doubled record fails.
    * - F20
      - A cascade of ideal blocks cannot agree within 3 % without the channel's own pulse, since the CSA's closed-loop output resistance sits in series with Rd.
      - Breaks model_agreement, or tempts a fit
@@ -381,7 +381,7 @@ The drawn and extracted channel was reviewed by simulation on a clean clone, and
      - Ci's unit lines pasted twice repeat the instance names, and ngspice stops, so the fault errors instead of missing a row.
      - Breaks the fault
      - tests/cases/fault_ci_doubled.patch adds a second copy of the four units under new names.
-     - Fault ci_doubled must fail spec:model_gain at every corner (1.86 mV/fC at ff_rchigh in a by-hand run). spec:gain by hand with the patch reads 2.10 to 2.13 mV/fC at tt.
+     - Fault ci_doubled must fail spec:model_gain at every corner (caught in the signoff run of 2026-12-24). spec:gain by hand with the patch reads 2.15 to 2.17 mV/fC at tt, against 2.93 to 2.99 without it.
    * - F22
      - With the discriminator's hold sink gated off, every row of the function and pulse benches is met, so no row sees the hysteresis.
      - Weakens the checks

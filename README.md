@@ -43,29 +43,34 @@ Ri returns to LIFT rather than to SH. Rlift, 25 kOhm of poly, holds LIFT one pre
 
 ## Results
 
-From `signoff run signoff/cedra.toml` on 2026-12-23, at the five corners of the locked limits: ss (1.62 V, 0 C, res and cap high), ss_rclow (ss transistors, 1.62 V, 0 C, res and cap low), tt (1.8 V, 27 C), ff (1.98 V, 70 C, res and cap low) and ff_rchigh (ff transistors, 1.62 V, 70 C, res and cap high). Every figure comes from runs with the core, cedra_amp and cedra_fb, extracted from its layout, and the shaper network, DAC, discriminator and bias as schematics. Gain, INL, ENC, the trim path's noise share and the sink margin are judged at trim codes 0, 32 and 63, given in that order. The other rows run at code 32.
+From `signoff run signoff/cedra.toml` on 2026-12-24 on a clean clone, at the five corners of the locked limits: ss (1.62 V, 0 C, res and cap high), ss_rclow (ss transistors, 1.62 V, 0 C, res and cap low), tt (1.8 V, 27 C), ff (1.98 V, 70 C, res and cap low) and ff_rchigh (ff transistors, 1.62 V, 70 C, res and cap high). The source column says where each figure comes from. "Extracted core" means cedra_amp and cedra_fb extracted from their layout with the shaper network, DAC, discriminator and bias as schematics (signoff calls such a row met on the schematic while four blocks are undrawn). "Model" means the Verilog-A chain with its parameters from that same netlist's block runs. Gain, INL, ENC, the trim path's noise share and the sink margin are judged at trim codes 0, 32 and 63, given in that order. The other rows run at code 32.
 
-| Row | Limit | ss | ss_rclow | tt | ff | ff_rchigh |
-|---|---|---|---|---|---|---|
-| Hit errors at 0, 0.5, 2, 10, 80 fC | 0 | 0 | 0 | 0 | 0 | 0 |
-| Start-up settling (us) | at most 1000 | 325 | 328 | 260 | 200 | 225 |
-| Gain (mV/fC) | 2.55 to 3.45 | 2.625 / 2.627 / 2.629 | 3.217 / 3.218 / 3.223 | 2.912 / 2.941 / 2.971 | 3.259 / 3.273 / 3.290 | 2.625 / 2.655 / 2.670 |
-| INL over 0.5 to 80 fC (% of full scale) | at most 2 | 1.45 / 1.46 / 1.46 | 1.55 / 1.60 / 1.57 | 1.30 / 1.11 / 1.12 | 0.42 / 0.41 / 0.44 | 0.42 / 0.47 / 0.48 |
-| ENC with 2 pF (e) | at most 600 | 320 / 319 / 321 | 293 / 293 / 310 | 335 / 334 / 334 | 366 / 365 / 365 | 392 / 384 / 384 |
-| Peaking time (ns) | 150 to 350 | 257 | 191 | 245 | 255 | 321 |
-| Return 3 us after 80 fC (% of peak) | at most 1 | 0.06 | 0.07 | 0.07 | 0.09 | 0.10 |
-| CSA phase margin (deg) | at least 60 | 95 | 97 | 97 | 102 | 99 |
-| Shaper phase margin (deg) | at least 60 | 92 | 91 | 92 | 91 | 92 |
-| DAC span down / up (mV) | at least 32 | 53.0 / 51.6 | 39.7 / 38.7 | 49.5 / 48.4 | 45.9 / 44.7 | 59.4 / 58.4 |
-| Smallest DAC step (LSB) | at least 0 | 0.82 | 0.82 | 0.70 | 0.87 | 0.58 |
-| Power at 1.8 V (uW) | at most 250 |  |  | 243.6 |  |  |
-| Second 80 fC peak 5 us later (% of the first), our own row | 97 to 103 | 98.6 | 88.1 (missed) | 100.8 | 102.0 | 101.6 |
-| Saturation margin of Ri's output-side sink (V), our own row | at least 0.05 | 0.140 / 0.140 / 0.140 | 0.139 / 0.139 / 0.139 | 0.562 / 0.562 / 0.561 | 1.029 / 1.029 / 1.029 | 0.673 / 0.673 / 0.673 |
-| Trim path's share of the output noise power (%), our own row | at most 10 | 20.3 / 19.3 / 20.2 (missed) | 13.1 / 12.7 / 14.4 (missed) | 20.0 / 19.3 / 19.5 (missed) | 18.3 / 17.6 / 17.6 (missed) | 23.0 / 21.9 / 22.1 (missed) |
+| Row | Source | Limit | ss | ss_rclow | tt | ff | ff_rchigh |
+|---|---|---|---|---|---|---|---|
+| Hit errors at 0, 0.5, 2, 10, 80 fC | extracted core | 0 | 0 | 0 | 0 | 0 | 0 |
+| Start-up settling (us) | extracted core | at most 1000 | 320 | 328 | 260 | 200 | 240 |
+| Gain (mV/fC) | extracted core | 2.55 to 3.45 | 2.647 / 2.650 / 2.651 | 3.231 / 3.232 / 3.237 | 2.926 / 2.956 / 2.989 | 3.254 / 3.271 / 3.289 | 2.633 / 2.665 / 2.682 |
+| INL over 0.5 to 80 fC (% of full scale) | extracted core | at most 2 | 1.45 / 1.47 / 1.46 | 1.57 / 1.60 / 1.57 | 1.30 / 1.08 / 1.09 | 0.41 / 0.47 / 0.50 | 0.39 / 0.43 / 0.46 |
+| ENC with 2 pF (e) | extracted core | at most 600 | 324 / 323 / 326 | 298 / 298 / 319 | 341 / 340 / 340 | 372 / 372 / 372 | 398 / 390 / 391 |
+| Peaking time at 1 fC / 80 fC (ns) | extracted core | 150 to 350 | 277 / 233 | 227 / 177 | 269 / 225 | 269 / 233 | 329 / 293 |
+| Return 3 us after 80 fC (% of peak) | extracted core | at most 1 | 0.06 | 0.06 | 0.07 | 0.08 | 0.07 |
+| CSA phase margin (deg) | extracted core | at least 60 | 96 | 98 | 98 | 103 | 100 |
+| Shaper phase margin (deg) | extracted core | at least 60 | 93 | 92 | 92 | 91 | 93 |
+| DAC span down / up (mV) | extracted core | at least 32 | 53.0 / 51.6 | 39.7 / 38.7 | 49.5 / 48.4 | 45.9 / 44.7 | 59.4 / 58.4 |
+| Smallest DAC step (LSB) | extracted core | at least 0 | 0.82 | 0.82 | 0.70 | 0.87 | 0.58 |
+| Power at 1.8 V (uW) | extracted core | at most 250 |  |  | 243.6 |  |  |
+| Model against transistors, 50 fC peak (%) | model and extracted core | at most 3 | 1.27 | 1.96 | 3.39 (missed) | 4.23 (missed) | 3.27 (missed) |
+| Model gain at 50 fC (mV/fC), our own row | model | 2.55 to 3.45 | 2.688 | 3.264 | 2.912 | 3.157 | 2.597 |
+| Discriminator hysteresis (mV), our own row | block run of cedra_disc | 0.2 to 1.5 | 0.696 | 0.682 | 0.758 | 0.834 | 0.857 |
+| Second 80 fC peak 5 us later (% of the first), our own row | extracted core | 97 to 103 | 98.7 | 88.4 (missed) | 100.8 | 102.0 | 101.6 |
+| Saturation margin of Ri's output-side sink (V), our own row | extracted core | at least 0.05 | 0.140 / 0.140 / 0.140 | 0.139 / 0.139 / 0.139 | 0.562 / 0.562 / 0.561 | 1.029 / 1.029 / 1.029 | 0.673 / 0.673 / 0.673 |
+| Trim path's share of the output noise power (%), our own row | extracted core | at most 10 | 20.9 / 20.2 / 21.3 (missed) | 13.4 / 13.1 / 14.9 (missed) | 20.6 / 20.1 / 20.4 (missed) | 18.9 / 18.2 / 18.3 (missed) | 23.8 / 22.9 / 23.2 (missed) |
 
-Over 20 mismatch samples at tt, the trimmed offset is at most 0.48 fC against 0.8 fC (0.01 to 2.9 fC before trim), the smallest DAC step is 0.61 LSB, and the gain spread is 0.58 %, inside the 1 % stretch row. Between the signoff runs of 2026-12-23 on the schematic and on the extracted core, the gain moved by under 0.3 % and the ENC by under 1 % at every corner and code, since Cf is drawn about 5 % small to take up its extracted fringe (doc/notes.md, Layout of the core). The worst ENC is 392 e, inside our aim of 450 e that leaves room for extraction of the rest, and the 300 e stretch row is met only at ss_rclow and codes 0 and 32. The row model_agreement has no bench yet, our own row repeat_80fc is missed at ss_rclow, and the trim path still makes 13 to 23 % of the output noise power against our own 10 %. The run ends in SIGNOFF OPEN, and signoff/pending lists every open item with its reason. The two planted faults, trim bits 1 and 2 swapped and the shaper's source bias grounded, are caught by dac_monotonic and startup. `make dcop` gives every device margin at the five corners, two more crossings and the three codes (doc/operating_point.md), on the schematic.
+The model bench also prints, with no row, the model's CSA output against the transistor CSA's after 50 fC. It is 0.2 to 1.9 % low at 50 ns and 0.7 to 1.2 % high at 250 and 1000 ns over the five corners, against our aim of 0.5 %. Its peaking time is 18 to 20 ns longer than the channel's at every corner (261 against 241 ns at tt), and its return after 3 us is 0.03 to 0.07 % against the channel's 0.06 to 0.09 %. In by-hand runs of the same decks at tt, the model agreed with the channel at 1 fC (3.033 against 3.034 mV/fC, with the same peaking time) and in small signal within 0.7 % up to 1.3 MHz. The four attempts behind the open row are in doc/notes.md (Channel model).
 
-`signoff run signoff/cedra_core.toml` on the same day passes DRC, LVS and extraction of both drawn cells (cedra_amp 1330 um2 with 217.7 fF of wiring, cedra_fb 2124 um2 with 123.8 fF), and its planted fault, the contact between Mf's gate and the gate line left out, is caught by lvs. Its one row, the CSA phase margin with 2 pF at the input, reads 94.8 to 101.7 degrees over the five corners, and it stays open in signoff/pending because signoff counts the undrawn blocks of its bench as schematics.
+Over 20 mismatch samples at tt, the trimmed offset is at most 0.49 fC against 0.8 fC (0.01 to 2.9 fC before trim), the return 3 us after 80 fC is at most 0.45 % against 1 %, the smallest DAC step is 0.61 LSB, and the gain spread is 0.57 %, inside the 1 % stretch row. The worst ENC is 398 e, and the 300 e stretch row is met only at ss_rclow and codes 0 and 32. model_agreement is missed at tt, ff and ff_rchigh, our own row repeat_80fc at ss_rclow, and the trim path still makes 13 to 24 % of the output noise power against our own 10 %. The run ends in SIGNOFF OPEN, and signoff/pending lists every open item with its reason. The three planted faults are caught: trim bits 1 and 2 swapped by dac_monotonic, the shaper's source bias grounded by startup, and Ci's units pasted twice by model_gain, which reads Ci from the netlist. `make dcop` gives every device margin at the five corners, two more crossings and the three codes (doc/operating_point.md), on the schematic.
+
+`signoff run signoff/cedra_core.toml` in the same run passes DRC, LVS and extraction of both drawn cells (cedra_amp 1330 um2 with 217.7 fF of wiring, cedra_fb 2124 um2 with 123.8 fF), and its planted fault, the contact between Mf's gate and the gate line left out, is caught by lvs. Its one row, the CSA phase margin with 2 pF at the input, reads 96.0 to 102.7 degrees over the five corners, and it stays open in signoff/pending because signoff counts the undrawn blocks of its bench as schematics.
 
 ## Commands
 
@@ -77,7 +82,7 @@ The tests of the measurement package and the trim procedure:
 
     make test
 
-Both commands run `scripts/setup.sh` first, which installs what is missing (ngspice and make from Debian, numpy, pytest and matplotlib from PyPI). The project also needs `signoff`, the sign-off command installed on this machine, `openvaf`, which compiles the Verilog-A model, and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/cedra.toml` judges every row at every corner, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests, builds the layout and the model (`make model`), runs `signoff run signoff/cedra_core.toml` (DRC, LVS, extraction and the CSA's phase margin on the drawn core) and the whole channel's signoff run, and prints signoff/pending. Magic, from Debian where it is missing, draws the core. `make layout` writes its GDS under build/layout, and every make target that simulates builds it first. The channel's signoff run took 21 minutes on 8 cores on 2026-12-23 with the core extracted, and the core's run under a minute.
+Both commands run `scripts/setup.sh` first, which installs what is missing (ngspice and make from Debian, numpy, pytest and matplotlib from PyPI). The project also needs `signoff`, the sign-off command installed on this machine, `openvaf`, which compiles the Verilog-A model, and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/cedra.toml` judges every row at every corner, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests, builds the layout and the model (`make model`), runs `signoff run signoff/cedra_core.toml` (DRC, LVS, extraction and the CSA's phase margin on the drawn core) and the whole channel's signoff run, and prints signoff/pending. Magic, from Debian where it is missing, draws the core. `make layout` writes its GDS under build/layout, and every make target that simulates builds it first. The whole CI took 24 minutes on 8 cores on 2026-12-24 on a clean clone, with the model bench at five corners and the three channel faults.
 
 Longer runs are make targets whose results are committed, each with its generator in `scripts/`:
 

@@ -17,10 +17,10 @@ Every row is met at every crossing.
 
 | Row | Bench | Limit | Unit | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|---|---|---|
-| csa_phase_margin | loop | at least 60 | deg | 97.106 met | 96.347 met | 101.89 met |
-| shaper_phase_margin | loop | at least 60 | deg | 92.107 met | 91.439 met | 91.26 met |
-| peaking | pulse | 150 to 350 | ns | 234.66 met | 261.09 met | 250.52 met |
-| baseline_return | pulse | at most 1 | % | 0.079768 met | 0.065034 met | 0.091734 met |
+| csa_phase_margin | loop | at least 60 | deg | 98.02 met | 97.375 met | 102.81 met |
+| shaper_phase_margin | loop | at least 60 | deg | 92.459 met | 91.897 met | 91.36 met |
+| peaking | pulse | 150 to 350 | ns | 215.09 met | 285.09 met | 228.5 met |
+| baseline_return | pulse | at most 1 | % | 0.072793 met | 0.062337 met | 0.086083 met |
 | output_sink_margin | dcop | at least 0.05 | V | 0.81876 met | 0.34974 met | 0.67195 met |
 | function_tt | function | at most 0 |  | 0 met | 0 met | 0 met |
 | function | function | at most 0 |  | 0 met | 0 met | 0 met |
@@ -29,20 +29,22 @@ Every row is met at every crossing.
 
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
-| csa_pm_deg | 97.106 | 96.347 | 101.89 |
-| csa_crossover_hz | 1.0042e+07 | 8.899e+06 | 7.4835e+06 |
-| csa_loop_gain_lf | 258.31 | 291.56 | 125 |
-| shaper_pm_deg | 92.107 | 91.439 | 91.26 |
-| shaper_crossover_hz | 4.8694e+06 | 4.5375e+06 | 4.4135e+06 |
-| shaper_loop_gain_lf | 161.62 | 210.93 | 141.56 |
+| csa_pm_deg | 98.02 | 97.375 | 102.81 |
+| csa_crossover_hz | 9.6641e+06 | 8.5618e+06 | 7.1525e+06 |
+| csa_loop_gain_lf | 258.03 | 291.19 | 124.94 |
+| shaper_pm_deg | 92.459 | 91.897 | 91.36 |
+| shaper_crossover_hz | 4.6575e+06 | 4.3541e+06 | 4.227e+06 |
+| shaper_loop_gain_lf | 162.87 | 212.51 | 142.68 |
 
 ## Shaper pulse, bench pulse
 
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
-| peaking_ns | 234.66 | 261.09 | 250.52 |
-| return_pct | 0.079768 | 0.065034 | 0.091734 |
-| peak_mv | 233.67 | 231.89 | 259.21 |
+| peaking_ns | 215.09..261.09 | 239.09..285.09 | 228.5..271.09 |
+| return_pct | 0.072793 | 0.062337 | 0.086083 |
+| peak_mv | 234.79 | 232.81 | 259.18 |
+| peaking_ns_1fc | 261.09 | 285.09 | 271.09 |
+| peaking_ns_80fc | 215.09 | 239.09 | 228.5 |
 
 ## Discriminator, bench disc
 
@@ -97,7 +99,7 @@ Every row is met at every crossing.
 | v1_shaper_v_code0 | 1.4385 | 1.0333 | 1.1966 |
 | x_v_code0 | 1.4385 | 1.0333 | 1.1966 |
 | lvl_v_code0 | 1.438 | 1.0305 | 1.1916 |
-| baseline_v_code0 | 0.94584 | 0.7337 | 0.83569 |
+| baseline_v_code0 | 0.94583 | 0.73369 | 0.83568 |
 | lift_v_code0 | 1.4385 | 1.0334 | 1.1967 |
 | feedback_gate_line_v_code0 | 1.7508 | 1.3362 | 1.4366 |
 | csa_input_drain_v_code0 | 1.6998 | 1.3274 | 1.3195 |
@@ -107,29 +109,29 @@ Every row is met at every crossing.
 | shaper_source_drain_v_code0 | 0.36966 | 0.47906 | 0.43299 |
 | shaper_bleed_source_v_code0 | 0.61214 | 0.566 | 0.53363 |
 | resistor_gate_line_v_code0 | 0.82286 | 0.36695 | 0.68336 |
-| output_gate_line_v_code0 | 0.90606 | 0.45907 | 0.77955 |
+| output_gate_line_v_code0 | 0.90605 | 0.45907 | 0.77955 |
 | coupled_gate_v_code0 | 0.84021 | 0.3877 | 0.704 |
 | hold_line_v_code0 | 1.2291 | 0.72778 | 1.008 |
-| coupled_gate_offset_mv_code0 | 17.372 | 20.76 | 20.665 |
-| x_offset_mv_code0 | -0.025561 | -0.015451 | -0.028346 |
-| preshift_v_code0 | 0.49265 | 0.29963 | 0.36097 |
-| v1_difference_mv_code0 | 0.58785 | 0.37654 | 0.65601 |
+| coupled_gate_offset_mv_code0 | 17.369 | 20.758 | 20.662 |
+| x_offset_mv_code0 | -0.022384 | -0.01336 | -0.024827 |
+| preshift_v_code0 | 0.49265 | 0.29964 | 0.36098 |
+| v1_difference_mv_code0 | 0.58787 | 0.37656 | 0.65603 |
 | hold_current_na_code0 | 1.061 | 1.1226 | 1.0973 |
 | replica_sink_margin_v_code0 | 0.73622 | 0.25775 | 0.57629 |
-| output_diode_sink_margin_v_code0 | 0.81927 | 0.35002 | 0.67233 |
-| preshift_source_margin_v_code0 | 0.4013 | 0.47044 | 0.27376 |
-| preshift_return_margin_v_code0 | 0.71284 | 0.51361 | 0.57737 |
-| scale_source_margin_v_code0 | 0.31201 | 0.32532 | 0.16828 |
-| dac_sink_margin_v_code0 | 0.82593 | 0.53262 | 0.6285 |
-| diode_feed_margin_v_code0 | 0.39143 | 0.41559 | 0.25405 |
+| output_diode_sink_margin_v_code0 | 0.81927 | 0.35001 | 0.67232 |
+| preshift_source_margin_v_code0 | 0.4013 | 0.47045 | 0.27377 |
+| preshift_return_margin_v_code0 | 0.71283 | 0.5136 | 0.57737 |
+| scale_source_margin_v_code0 | 0.31201 | 0.32533 | 0.16828 |
+| dac_sink_margin_v_code0 | 0.82592 | 0.53262 | 0.62849 |
+| diode_feed_margin_v_code0 | 0.39144 | 0.41559 | 0.25406 |
 | bias_pmos_mirror_margin_v_code0 | 1.1986 | 0.81559 | 0.86594 |
 | bias_level_sink_margin_v_code0 | 1.1402 | 0.65443 | 0.83075 |
 | bias_level_copy_sink_margin_v_code0 | 1.1634 | 0.67153 | 0.85431 |
 | bias_cascode_sink_margin_v_code0 | 1.0713 | 0.5775 | 0.75658 |
 | bleed_feed_sink_margin_v_code0 | 0.49523 | 0.13756 | 0.17137 |
-| rd_kohm_code0 | 157.78 | 169.62 | 178.94 |
-| ri_kohm_code0 | 316.27 | 349.68 | 358.56 |
-| output_diode_sink_margin_v | 0.81876..0.81927 | 0.34974..0.35002 | 0.67195..0.67233 |
+| rd_kohm_code0 | 137.41 | 145.81 | 155.87 |
+| ri_kohm_code0 | 278.12 | 304.95 | 314.97 |
+| output_diode_sink_margin_v | 0.81876..0.81927 | 0.34974..0.35001 | 0.67195..0.67232 |
 | v1_csa_v_code32 | 1.4379 | 1.033 | 1.196 |
 | v1_shaper_v_code32 | 1.4383 | 1.0332 | 1.1965 |
 | x_v_code32 | 1.4382 | 1.0332 | 1.1965 |
@@ -144,28 +146,28 @@ Every row is met at every crossing.
 | shaper_source_drain_v_code32 | 0.37007 | 0.4796 | 0.43341 |
 | shaper_bleed_source_v_code32 | 0.61215 | 0.56602 | 0.53364 |
 | resistor_gate_line_v_code32 | 0.82286 | 0.36695 | 0.68336 |
-| output_gate_line_v_code32 | 0.9058 | 0.45893 | 0.77939 |
+| output_gate_line_v_code32 | 0.9058 | 0.45893 | 0.77938 |
 | coupled_gate_v_code32 | 0.84021 | 0.3877 | 0.704 |
 | hold_line_v_code32 | 1.2291 | 0.72778 | 1.008 |
-| coupled_gate_offset_mv_code32 | 17.362 | 20.755 | 20.659 |
-| x_offset_mv_code32 | -0.015425 | -0.010089 | -0.021712 |
-| preshift_v_code32 | 0.44062 | 0.25111 | 0.31628 |
-| v1_difference_mv_code32 | 0.35298 | 0.24525 | 0.50116 |
+| coupled_gate_offset_mv_code32 | 17.361 | 20.753 | 20.656 |
+| x_offset_mv_code32 | -0.013508 | -0.0087231 | -0.019021 |
+| preshift_v_code32 | 0.44062 | 0.25112 | 0.31628 |
+| v1_difference_mv_code32 | 0.353 | 0.24525 | 0.50119 |
 | hold_current_na_code32 | 1.061 | 1.1226 | 1.0973 |
 | replica_sink_margin_v_code32 | 0.73622 | 0.25775 | 0.57629 |
 | output_diode_sink_margin_v_code32 | 0.81902 | 0.34987 | 0.67216 |
-| preshift_source_margin_v_code32 | 0.40155 | 0.47059 | 0.27393 |
+| preshift_source_margin_v_code32 | 0.40156 | 0.47059 | 0.27394 |
 | preshift_return_margin_v_code32 | 0.76463 | 0.56199 | 0.62191 |
-| scale_source_margin_v_code32 | 0.31226 | 0.32547 | 0.16844 |
-| dac_sink_margin_v_code32 | 1.1884 | 0.6119 | 0.75037 |
-| diode_feed_margin_v_code32 | 0.39169 | 0.41573 | 0.25422 |
+| scale_source_margin_v_code32 | 0.31227 | 0.32547 | 0.16845 |
+| dac_sink_margin_v_code32 | 1.1884 | 0.6119 | 0.75036 |
+| diode_feed_margin_v_code32 | 0.39169 | 0.41573 | 0.25423 |
 | bias_pmos_mirror_margin_v_code32 | 1.1986 | 0.81559 | 0.86594 |
 | bias_level_sink_margin_v_code32 | 1.1402 | 0.65443 | 0.83075 |
 | bias_level_copy_sink_margin_v_code32 | 1.1634 | 0.67153 | 0.85431 |
 | bias_cascode_sink_margin_v_code32 | 1.0713 | 0.5775 | 0.75658 |
 | bleed_feed_sink_margin_v_code32 | 0.49523 | 0.13756 | 0.17137 |
-| rd_kohm_code32 | 158.04 | 169.77 | 179.11 |
-| ri_kohm_code32 | 316.64 | 349.89 | 358.8 |
+| rd_kohm_code32 | 137.64 | 145.94 | 156.02 |
+| ri_kohm_code32 | 278.45 | 305.15 | 315.19 |
 | v1_csa_v_code63 | 1.4379 | 1.033 | 1.196 |
 | v1_shaper_v_code63 | 1.438 | 1.0331 | 1.1963 |
 | x_v_code63 | 1.438 | 1.0331 | 1.1963 |
@@ -183,34 +185,34 @@ Every row is met at every crossing.
 | output_gate_line_v_code63 | 0.90555 | 0.4588 | 0.77917 |
 | coupled_gate_v_code63 | 0.84021 | 0.3877 | 0.704 |
 | hold_line_v_code63 | 1.2291 | 0.72778 | 1.008 |
-| coupled_gate_offset_mv_code63 | 17.352 | 20.75 | 20.651 |
-| x_offset_mv_code63 | -0.0052349 | -0.0050069 | -0.013222 |
-| preshift_v_code63 | 0.38979 | 0.20382 | 0.27236 |
-| v1_difference_mv_code63 | 0.11925 | 0.12145 | 0.30415 |
+| coupled_gate_offset_mv_code63 | 17.352 | 20.749 | 20.649 |
+| x_offset_mv_code63 | -0.0045852 | -0.0043293 | -0.011583 |
+| preshift_v_code63 | 0.38979 | 0.20383 | 0.27236 |
+| v1_difference_mv_code63 | 0.11926 | 0.12146 | 0.30417 |
 | hold_current_na_code63 | 1.061 | 1.1226 | 1.0973 |
 | replica_sink_margin_v_code63 | 0.73622 | 0.25775 | 0.57629 |
 | output_diode_sink_margin_v_code63 | 0.81876 | 0.34974 | 0.67195 |
 | preshift_source_margin_v_code63 | 0.40181 | 0.47072 | 0.27415 |
 | preshift_return_margin_v_code63 | 0.81523 | 0.60916 | 0.66563 |
 | scale_source_margin_v_code63 | 0.31252 | 0.3256 | 0.16866 |
-| dac_sink_margin_v_code63 | 1.1879 | 0.61188 | 0.75018 |
-| diode_feed_margin_v_code63 | 0.39194 | 0.41586 | 0.25444 |
+| dac_sink_margin_v_code63 | 1.1879 | 0.61188 | 0.75017 |
+| diode_feed_margin_v_code63 | 0.39194 | 0.41587 | 0.25444 |
 | bias_pmos_mirror_margin_v_code63 | 1.1986 | 0.81559 | 0.86594 |
 | bias_level_sink_margin_v_code63 | 1.1402 | 0.65443 | 0.83075 |
 | bias_level_copy_sink_margin_v_code63 | 1.1634 | 0.67153 | 0.85431 |
 | bias_cascode_sink_margin_v_code63 | 1.0713 | 0.5775 | 0.75658 |
 | bleed_feed_sink_margin_v_code63 | 0.49523 | 0.13756 | 0.17137 |
-| rd_kohm_code63 | 158.3 | 169.91 | 179.33 |
-| ri_kohm_code63 | 317.01 | 350.1 | 359.11 |
+| rd_kohm_code63 | 137.87 | 146.06 | 156.2 |
+| ri_kohm_code63 | 278.78 | 305.33 | 315.46 |
 
 ## Channel hit decisions, bench function
 
 | Figure | ff_cold | ss_hot | ff_low_supply_rclow |
 |---|---|---|---|
 | baseline_v | 0.99763 | 0.78208 | 0.88022 |
-| hit0 | 2.9392e-06 | 6.1647e-06 | 7.6055e-05 |
-| hit1 | 7.3122e-06 | 1.7129e-05 | 0.00015839 |
-| hit2 | 1.982 | 1.6239 | 1.6202 |
-| hit3 | 1.9902 | 1.6537 | 1.6263 |
-| hit4 | 2.041 | 1.6702 | 1.6627 |
+| hit0 | 2.9352e-06 | 6.1658e-06 | 7.6052e-05 |
+| hit1 | 7.2945e-06 | 1.71e-05 | 0.0001574 |
+| hit2 | 1.9812 | 1.6272 | 1.6213 |
+| hit3 | 2.0113 | 1.64 | 1.6492 |
+| hit4 | 2.0366 | 1.6517 | 1.6763 |
 | errors | 0 | 0 | 0 |

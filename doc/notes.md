@@ -63,6 +63,7 @@ The last row is the design as it stands. The ENC and gain aims are met, and the 
 - **Corner shift scales with width.** The kit scales its corner threshold shift by each device's width, so ratioed devices of unequal width drift apart over corners. The discriminator's offset moved by 1 mV until every ratioed device there became a repeated unit.
 - **A missed row of our own stopped the main job.** `signoff sim` exits with 1 when any row is missed, so `make channel` stopped before its plot once trim_noise_share was added. scripts/channel.py now reads the run with the same check as the tables and lists the missed rows.
 - **A row's spread was not parsed.** A row judged at three codes prints its spread after its worst value, which scripts/crossings.py refused. It now checks that the worst value is an end of the spread and that the count outside agrees with the verdict.
+- **The compiled model vanished.** We started `make dcop`, `make crossings` and `make startup-runs` at once, each rebuilt build/model/cedra_chain.osdi, and every run then found no file, so all three stopped. We build the model once with `make model` before starting such targets side by side.
 - **Bench faults.** The strip source's AC value swamped both Tian runs until the loop bench silenced it, and a vector defined before the first analysis in the DAC bench was not visible inside the loop.
 
 ## Discriminator
@@ -132,7 +133,7 @@ model/cedra_chain.va holds the chain as nodes and elements, and the model bench 
 | 1. Linear amplifiers, Rd and Ri as polynomials from steps read 0.35 to 0.6 us after each step, node capacitances from the netlist only | +0.22 % at tt | A cancellation. The shaper's small-signal gain was 2.7 % low at 100 kHz. |
 | 2. Every node's load and the capacitance across Rd and Ri from the network's AC run, LIFT's conductance to the supplies, and SH's load of the DAC and the discriminator | -2.56 % at tt | Small-signal within 0.7 % from 10 kHz to 1.3 MHz and 0.16 % at 5 fC, but the error grows with the charge. |
 | 3. The amplifiers' output conductance as a curve from a DC sweep of the output, scaled to its 100 kHz value | tt -2.7 %, ff -3.5 %, ff_rchigh -2.6 % (was -7.0 % at ff) | At ff the CSA sits 0.43 V under vdd, where its output conductance falls from 2.6 to 0.95 uS over the pulse's swing. |
-| 4. The resistors' dependence on S's level, the input device's exponential current with the sink's bound, and Rd's channel delay | ss -1.2 %, ss_rclow -1.9 %, tt -3.3 %, ff -4.1 %, ff_rchigh -3.2 % | 1 fC agrees exactly at tt, while at 50 fC the channel peaks 20 ns earlier than the model. |
+| 4. The resistors' dependence on S's level, the input device's exponential current with the sink's bound, and Rd's channel delay | ss -1.3 %, ss_rclow -2.0 %, tt -3.4 %, ff -4.2 %, ff_rchigh -3.3 % (signoff run of 2026-12-24, after the gain re-centre) | 1 fC agrees exactly at tt, while at 50 fC the channel peaks 20 ns earlier than the model. |
 
 - **Cancelling errors.** The first model agreed at tt only because two errors of 2.7 % cancelled. LIFT carries 0.7 uS to the supplies through the DAC's sources, which lengthens Ri's transimpedance by 1.6 %, and the polynomial's small-signal term was 1 % above the AC conductance. We now weight each step of the polynomial by its own current, and the model's small-signal response is compared with the channel's before any pulse.
 - **A negative capacitance across Rd.** The AC run gives -21 fF across Rd at 1 MHz, the delay of its long channel, but +9 fF at 100 MHz. A negative capacitor kicked S the wrong way on the CSA's fast edge. Rd now passes each end's voltage to the other after a first-order delay read from where its conductance falls to half (5.2 ns at tt), and the capacitance across it is what remains.

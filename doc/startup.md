@@ -8,12 +8,12 @@ The pulse bench (80 fC) with a current source from ground into xchannel.xshaper.
 
 | Corner | Leakage | Peak (mV) | Change (%) | Peaking (ns) |
 |---|---|---|---|---|
-| tt | none | 239.678 | +0.000 | 262.9 |
-| tt | 100 fA in | 239.677 | -0.000 | 262.9 |
-| tt | 100 fA out | 239.678 | +0.000 | 262.9 |
-| ss_rclow | none | 268.093 | +0.000 | 213.0 |
-| ss_rclow | 100 fA in | 268.092 | -0.000 | 213.0 |
-| ss_rclow | 100 fA out | 268.093 | +0.000 | 213.0 |
+| tt | none | 235.107 | +0.000 | 224.5 |
+| tt | 100 fA in | 235.106 | -0.000 | 224.5 |
+| tt | 100 fA out | 235.107 | +0.000 | 224.5 |
+| ss_rclow | none | 256.818 | +0.000 | 177.1 |
+| ss_rclow | 100 fA in | 256.817 | -0.000 | 177.1 |
+| ss_rclow | 100 fA out | 256.818 | +0.000 | 177.1 |
 
 ## Start-up at ss_rclow over 9 mismatch samples
 
@@ -21,13 +21,13 @@ The startup bench with the kit's mismatch on, fixed seeds. The limit is 1000 us.
 
 | Run | Settle (us) | 10 fC peak from the operating point (mV) |
 |---|---|---|
-| nominal | 420 | 37.31 |
-| sample 1 | 420 | 36.62 |
-| sample 2 | 486 | 36.73 |
-| sample 3 | 457 | 36.54 |
-| sample 4 | 469 | 37.96 |
-| sample 5 | 380 | 37.70 |
-| sample 6 | 460 | 37.61 |
-| sample 7 | 449 | 36.67 |
-| sample 8 | 420 | 37.63 |
-| sample 9 | 467 | 35.98 |
+| nominal | 328 | 36.82 |
+| sample 1 | 367 | 37.32 |
+| sample 2 | 407 | 36.63 |
+| sample 3 | 388 | 37.89 |
+| sample 4 | 332 | 36.48 |
+| sample 5 | 320 | 36.75 |
+| sample 6 | 446 | 37.43 |
+| sample 7 | 347 | 37.15 |
+| sample 8 | 448 | 36.98 |
+| sample 9 | 320 | 36.96 |

@@ -286,14 +286,14 @@ def phase_margin(frequency, loop):
 
 def startup(reference_time, reference_shaper, reference_current, time, shaper, current):
     # REFERENCE FROM THE OPERATING POINT
-    with _part("reference"):
+    with labelled("reference"):
         reference_time, reference_shaper, reference_current = _record(reference_time, reference_shaper, reference_current)
         first = _pulse_windows(reference_time, charge_starts(reference_time, reference_current))[0]
         reference_baseline = _baseline(reference_time, reference_shaper, first[0])
         reference_peak = _peak(reference_time, reference_shaper, *first)[1] - reference_baseline
     dead = not reference_peak >= STARTUP_PEAK_MINIMUM
 
-    with _part("record"):
+    with labelled("record"):
         time, shaper, current = _record(time, shaper, current)
         windows = _pulse_windows(time, charge_starts(time, current))
 
@@ -378,7 +378,7 @@ def _peak(time, values, begin, end):
 
 
 @contextmanager
-def _part(label):
+def labelled(label):
     try:
         yield
     except MeasurementError as error:

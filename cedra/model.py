@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -9,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from cedra import extract, measure
+from cedra.bench import BenchError, environment, existing
 from cedra.extract import ExtractionError
 from cedra.measure import MeasurementError
 from cedra.waveform import DataError, read_table
@@ -46,7 +46,7 @@ OPERATING_NODES = {
 }
 
 
-class ModelError(Exception):
+class ModelError(BenchError):
     pass
 
 
@@ -58,10 +58,8 @@ class Runner:
         self.header = header
         self.netlist = netlist
 
-    def run(self, name, fixture, parameters=None, with_circuit=True):
-        lines = [f"* cedra model bench, {name}"]
-        if with_circuit:
-            lines += [f'.include "{self.header}"', f'.include "{self.netlist}"']
+    def run(self, name, fixture, parameters=None):
+        lines = [f"* cedra model bench, {name}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         for key, value in (parameters or {}).items():
             lines.append(f".param {key} = {value:.12g}")
         lines += [f'.include "{fixture}"', ".end"]
@@ -319,7 +317,7 @@ def parameters(levels, csa, shaper, outputs, passives, nodes, curves, mf, loads,
 
 # CHANNEL AND MODEL AT 50 FC
 
-def pulses(runner, values, osdi):
+def pulses(runner, values):
     runner.run("channel", FIXTURES / "channel.sp", {"charge": CHARGE_FC * 1e-15})
     line = ".model chain cedra_chain " + " ".join(f"{key}={value:.9g}" for key, value in values.items())
     (runner.folder / "chain.inc").write_text("* MODEL PARAMETERS FROM THE BLOCK RUNS\n" + _wrapped(line) + "\n")
@@ -334,7 +332,7 @@ def compare(channel, chain):
     records = {}
     for name, table in (("channel", channel), ("model", chain)):
         time, shaper, csa, current = (table.column(index) for index in range(4))
-        with _part(name):
+        with measure.labelled(name):
             pulse = measure.pulse(time, shaper, current)
             charge = measure.charge_fc(time, current)
             baseline = float(np.mean(csa[(time > pulse.start - measure.BASELINE_WINDOW) & (time < pulse.start)]))
@@ -365,10 +363,10 @@ def compare(channel, chain):
 # BENCH
 
 def run(osdi):
-    folder = Path(_environment("SIGNOFF_DIR")).resolve()
-    header = _existing(_environment("SIGNOFF_HEADER"), "header")
-    netlist = _existing(_environment("SIGNOFF_NETLIST"), "netlist")
-    _existing(osdi, "compiled model (make model)")
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    header = existing(environment("SIGNOFF_HEADER"), "header")
+    netlist = existing(environment("SIGNOFF_NETLIST"), "netlist")
+    existing(osdi, "compiled model (make model)")
     folder.mkdir(parents=True, exist_ok=True)
     runner = Runner(folder, header, netlist)
 
@@ -384,7 +382,7 @@ def run(osdi):
     values, own_feed = parameters(levels, csa, shaper, outputs, passives, nodes, curves, mf, loads, dac_lift, dac_sh, lift_currents, disc)
 
     # CHANNEL AGAINST MODEL
-    channel, chain = pulses(runner, values, osdi)
+    channel, chain = pulses(runner, values)
     figures = compare(channel, chain)
 
     # FIGURES
@@ -418,7 +416,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         figures, values = run(options.osdi)
-    except (ModelError, ExtractionError, MeasurementError, DataError, OSError) as error:
+    except (BenchError, ExtractionError, MeasurementError, DataError, OSError) as error:
         print(f"cedra.model: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
@@ -438,33 +436,6 @@ def _wrapped(line, width=100):
             current = f"{current} {word}" if current else word
     lines.append(current)
     return "\n".join(lines)
-
-
-class _part:
-    def __init__(self, label):
-        self.label = label
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, error, trace):
-        if isinstance(error, MeasurementError):
-            raise MeasurementError(f"{self.label}: {error}") from None
-        return False
-
-
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ModelError(f"{name} is not set")
-    return value
-
-
-def _existing(text, what):
-    path = Path(text).resolve()
-    if not path.is_file():
-        raise ModelError(f"{what} {path} is missing")
-    return path
 
 
 if __name__ == "__main__":

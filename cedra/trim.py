@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from cedra.bench import BenchError, environment, existing
+
 LIBRARY = "/usr/local/lib/libngspice.so"
 FIXTURE = "benches/trim_fixture.sp"
 BITS = 6
@@ -23,7 +25,7 @@ FAILURE = re.compile(r"\berror\b|abort|cannot recover|timestep too small|transie
 MISMATCH_SWITCH = re.compile(r"^(\s*\.param\s+MC_MM_SWITCH\s*=\s*)\S+", re.I | re.M)
 
 
-class TrimError(Exception):
+class TrimError(BenchError):
     pass
 
 
@@ -309,27 +311,13 @@ def write_deck(path, title, header, netlist, fixture, saves="v(hit)"):
     )
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise TrimError(f"{name} is not set")
-    return value
-
-
-def _existing(text, what):
-    path = Path(text).resolve()
-    if not path.is_file():
-        raise TrimError(f"{what} {path} is missing")
-    return path
-
-
 def run(fixture, library, settings=Settings()):
-    folder = Path(_environment("SIGNOFF_DIR")).resolve()
-    header = _existing(_environment("SIGNOFF_HEADER"), "header")
-    netlist = _existing(_environment("SIGNOFF_NETLIST"), "netlist")
-    fixture = _existing(fixture, "fixture")
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    header = existing(environment("SIGNOFF_HEADER"), "header")
+    netlist = existing(environment("SIGNOFF_NETLIST"), "netlist")
+    fixture = existing(fixture, "fixture")
     try:
-        vdd = float(_environment("SIGNOFF_VDD"))
+        vdd = float(environment("SIGNOFF_VDD"))
     except ValueError:
         raise TrimError(f"SIGNOFF_VDD is '{os.environ['SIGNOFF_VDD']}', not a number") from None
 
@@ -386,7 +374,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         result = run(options.fixture, options.library)
-    except (TrimError, OSError) as error:
+    except (BenchError, OSError) as error:
         print(f"cedra.trim: {error}", file=sys.stderr)
         return 1
     print(f"offset_untrimmed_fc = {abs(result.offset_untrimmed_fc):.6g}")

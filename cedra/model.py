@@ -17,6 +17,9 @@ ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "benches" / "model"
 NGSPICE = "ngspice"
 CHARGE_FC = 50.0
+MID_CODE = 32
+# The rows name no code, so the model and the discriminator are judged at both ends of the range too
+CODES = (0, MID_CODE, 63)
 CSA_MOMENTS = (50e-9, 250e-9, 1000e-9)
 FEEDBACK_SPAN = 0.3
 STEP_SIZES = (0.005, 0.01, 0.02, 0.04, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3)
@@ -98,8 +101,11 @@ def series(log, name):
 
 def operating_point(runner):
     log = runner.run("operating", FIXTURES / "operating.sp")
-    values = printed(log, set(OPERATING_NODES.values()))
-    return {name: values[node] for name, node in OPERATING_NODES.items()}
+    ends = {f"baseline_code{code}" for code in CODES if code != MID_CODE}
+    values = printed(log, set(OPERATING_NODES.values()) | ends)
+    levels = {name: values[node] for name, node in OPERATING_NODES.items()}
+    baselines = {code: levels["shaper_out"] if code == MID_CODE else values[f"baseline_code{code}"] for code in CODES}
+    return levels, baselines
 
 
 def amplifiers(runner, levels):
@@ -200,8 +206,8 @@ def dac(runner, levels):
     return extract.dac(lift), extract.dac(sh), lift, sh
 
 
-def discriminator(runner, levels):
-    log = runner.run("discriminator", FIXTURES / "discriminator.sp", levels)
+def discriminator(runner, levels, code, baseline):
+    log = runner.run(f"discriminator_code{code}", FIXTURES / "discriminator.sp", {**levels, "shaper_out": baseline})
     values = printed(log, {"offset", "hysteresis", "span", "delay"})
     return extract.discriminator(values["offset"], values["hysteresis"], values["span"], values["delay"])
 
@@ -317,12 +323,11 @@ def parameters(levels, csa, shaper, outputs, passives, nodes, curves, mf, loads,
 
 # CHANNEL AND MODEL AT 50 FC
 
-def pulses(runner, values):
-    runner.run("channel", FIXTURES / "channel.sp", {"charge": CHARGE_FC * 1e-15})
-    line = ".model chain cedra_chain " + " ".join(f"{key}={value:.9g}" for key, value in values.items())
-    (runner.folder / "chain.inc").write_text("* MODEL PARAMETERS FROM THE BLOCK RUNS\n" + _wrapped(line) + "\n")
-    runner.run("chain", FIXTURES / "chain.sp", {"charge": CHARGE_FC * 1e-15})
+def pulses(runner, code):
+    settings = {"charge": CHARGE_FC * 1e-15, **{f"bit{bit}": code >> bit & 1 for bit in range(extract.BITS)}}
+    runner.run(f"channel_code{code}", FIXTURES / "channel.sp", settings)
     channel = runner.table("channel_pulse.txt", "time", 4)
+    runner.run(f"chain_code{code}", FIXTURES / "chain.sp", settings)
     chain = runner.table("chain_pulse.txt", "time", 4)
     return channel, chain
 
@@ -371,43 +376,52 @@ def run(osdi):
     runner = Runner(folder, header, netlist)
 
     # BLOCK RUNS
-    levels = operating_point(runner)
+    levels, baselines = operating_point(runner)
     csa, shaper, outputs = amplifiers(runner, levels)
     nodes = network(runner, levels)
     curves = resistors(runner, levels)
     mf, loads = feedback(runner, levels)
     dac_lift, dac_sh, lift_currents, _ = dac(runner, levels)
-    disc = discriminator(runner, levels)
+    discriminators = {code: discriminator(runner, levels, code, baselines[code]) for code in CODES}
     passives = netlist_values(runner)
-    values, own_feed = parameters(levels, csa, shaper, outputs, passives, nodes, curves, mf, loads, dac_lift, dac_sh, lift_currents, disc)
+    values, own_feed = parameters(levels, csa, shaper, outputs, passives, nodes, curves, mf, loads, dac_lift, dac_sh,
+                                  lift_currents, discriminators[MID_CODE])
+    line = ".model chain cedra_chain " + " ".join(f"{key}={value:.9g}" for key, value in values.items())
+    (folder / "chain.inc").write_text("* MODEL PARAMETERS FROM THE BLOCK RUNS\n" + _wrapped(line) + "\n")
 
-    # CHANNEL AGAINST MODEL
-    channel, chain = pulses(runner, values)
-    figures = compare(channel, chain)
+    # CHANNEL AGAINST MODEL AT EACH CODE
+    figures = []
+    details = {}
+    for code in CODES:
+        compared = compare(*pulses(runner, code))
+        hysteresis = discriminators[code].hysteresis * 1e3
+        for name, value in (("peak_error_pct", compared["peak_error_pct"]), ("model_gain_mv_fc", compared["model_gain_mv_fc"]), ("hysteresis_mv", hysteresis)):
+            figures += [(name, value), (f"{name}_code{code}", value)]
+        if code == MID_CODE:
+            details = {name: value for name, value in compared.items() if name not in ("peak_error_pct", "model_gain_mv_fc")}
 
-    # FIGURES
-    figures["hysteresis_mv"] = disc.hysteresis * 1e3
-    figures["csa_gout_ac_us"] = csa.gout * 1e6
-    figures["shaper_gout_ac_us"] = shaper.gout * 1e6
+    # FIGURES AT MID CODE
+    details["csa_gout_ac_us"] = csa.gout * 1e6
+    details["shaper_gout_ac_us"] = shaper.gout * 1e6
     for amplifier in ("csa", "shaper"):
         (_, _, _, input_error), (_, output_error) = outputs[amplifier]
-        figures[f"{amplifier}_input_fit_error_pct"] = input_error * 100
-        figures[f"{amplifier}_output_fit_error_pct"] = output_error * 100
-    figures["rd_fit_error_pct"] = curves["rd"][1] * 100
-    figures["ri_fit_error_pct"] = curves["ri"][1] * 100
+        details[f"{amplifier}_input_fit_error_pct"] = input_error * 100
+        details[f"{amplifier}_output_fit_error_pct"] = output_error * 100
+    details["rd_fit_error_pct"] = curves["rd"][1] * 100
+    details["ri_fit_error_pct"] = curves["ri"][1] * 100
     lsb = abs(dac_lift.weights[0])
-    figures["dac_lift_residual_lsb"] = dac_lift.residual / lsb
-    figures["dac_sh_residual_lsb"] = dac_sh.residual / lsb
-    figures["own_lift_feed_na"] = own_feed * 1e9
-    figures["cf_units"] = passives["cf_units"]
-    figures["cd_units"] = passives["cd_units"]
-    figures["ci_units"] = passives["ci_units"]
-    figures["csa_feedthrough_ff"] = csa.feedthrough * 1e15
-    figures["feedback_capacitance_ff"] = loads["cf"][1] * 1e15
-    figures["rd_small_signal_us"] = nodes["rd"][0] * 1e6
-    figures["ri_small_signal_us"] = nodes["ri"][0] * 1e6
-    figures["shaper_feedthrough_ff"] = shaper.feedthrough * 1e15
-    return figures, values
+    details["dac_lift_residual_lsb"] = dac_lift.residual / lsb
+    details["dac_sh_residual_lsb"] = dac_sh.residual / lsb
+    details["own_lift_feed_na"] = own_feed * 1e9
+    details["cf_units"] = passives["cf_units"]
+    details["cd_units"] = passives["cd_units"]
+    details["ci_units"] = passives["ci_units"]
+    details["csa_feedthrough_ff"] = csa.feedthrough * 1e15
+    details["shaper_feedthrough_ff"] = shaper.feedthrough * 1e15
+    details["feedback_capacitance_ff"] = loads["cf"][1] * 1e15
+    details["rd_small_signal_us"] = nodes["rd"][0] * 1e6
+    details["ri_small_signal_us"] = nodes["ri"][0] * 1e6
+    return figures + list(details.items()) + list(values.items())
 
 
 def main(arguments=None):
@@ -415,13 +429,11 @@ def main(arguments=None):
     parser.add_argument("--osdi", default=str(ROOT / "build" / "model" / "cedra_chain.osdi"))
     options = parser.parse_args(arguments)
     try:
-        figures, values = run(options.osdi)
+        figures = run(options.osdi)
     except (BenchError, ExtractionError, MeasurementError, DataError, OSError) as error:
         print(f"cedra.model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for name, value in values.items():
+    for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -381,12 +381,12 @@ The drawn and extracted channel was reviewed by simulation on a clean clone, and
      - Ci's unit lines pasted twice repeat the instance names, and ngspice stops, so the fault errors instead of missing a row.
      - Breaks the fault
      - tests/cases/fault_ci_doubled.patch adds a second copy of the four units under new names.
-     - Fault ci_doubled must fail spec:model_gain at every corner (caught in the signoff run of 2026-12-24). spec:gain by hand with the patch reads 2.15 to 2.17 mV/fC at tt, against 2.93 to 2.99 without it.
+     - Fault ci_doubled must fail spec:model_gain at every corner (caught in the signoff run of 2026-12-24). spec:gain with the patch (`signoff sim` of the linearity bench at tt, 2026-12-24) reads 2.15 to 2.17 mV/fC, against 2.93 to 2.99 without it.
    * - F22
      - With the discriminator's hold sink gated off, every row of the function and pulse benches is met, so no row sees the hysteresis.
      - Weakens the checks
      - The model bench takes the hysteresis from the discriminator's block run at the channel's baseline, and our own row hysteresis holds it within 0.2 to 1.5 mV.
-     - Row hysteresis. A by-hand run with the hold sink's gate on vss reads 0.053 mV at tt and misses it.
+     - Row hysteresis. With the hold sink's gate on vss, `signoff sim` of the model bench at tt on 2026-12-24 reads 0.053 mV and misses it.
    * - F23
      - On a machine whose python3 is Debian's own, make setup stops because pip refuses with externally-managed-environment.
      - Breaks the two-command set-up

@@ -1,10 +1,23 @@
 * TRANSISTOR CHANNEL AFTER ONE CHARGE
+* The trim code comes as six bits.
 Vdd vdd 0 {vdd}
 .include benches/channel.inc
 .csparam amplitude = {charge / 1n}
+.csparam level0 = {bit0 * vdd}
+.csparam level1 = {bit1 * vdd}
+.csparam level2 = {bit2 * vdd}
+.csparam level3 = {bit3 * vdd}
+.csparam level4 = {bit4 * vdd}
+.csparam level5 = {bit5 * vdd}
 
 .control
 save v(xchannel.sh) v(xchannel.out) i(vsense)
+alter vtrim0 dc = $&level0
+alter vtrim1 dc = $&level1
+alter vtrim2 dc = $&level2
+alter vtrim3 dc = $&level3
+alter vtrim4 dc = $&level4
+alter vtrim5 dc = $&level5
 alter @idet[pulse] = [ 0 $&amplitude 1u 0.1n 0.1n 0.9n 1 ]
 tran 0.5n 5u 0 2n
 let iin = i(vsense)

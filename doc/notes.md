@@ -109,7 +109,7 @@ We draw cedra_amp and cedra_fb with layout/cedra_amp.tcl and layout/cedra_fb.tcl
 
 ## Peaking time at both charges
 
-The pulse bench judged the peaking time at 80 fC only, where it is shortest. At 1 fC the fixed-gate halves of Rd and Ri stay in triode and the pulse is slower, 357 ns at ff_rchigh against the 350 ns limit. The bench now prints the peaking time at 1 fC and at 80 fC under one name. Figures come from `signoff sim` of the pulse bench with the core extracted.
+The pulse bench judged the peaking time at 80 fC only, where it is shortest. At 1 fC the fixed-gate halves of Rd and Ri stay in triode and the pulse is slower, 357 ns at ff_rchigh against the 350 ns limit. The bench now prints the peaking time at 1 fC and at 80 fC under one name. Figures come from `signoff sim` of the pulse bench with the core extracted, on 2026-12-23 (before) and 2026-12-24 (after).
 
 | Corner | 1 fC before / after (ns) | 80 fC before / after (ns) |
 |---|---|---|
@@ -121,12 +121,12 @@ The pulse bench judged the peaking time at 80 fC only, where it is shortest. At 
 
 - **A 10 % cut was too small.** With Rd and Ri about 8 % lower, 1 fC at ff_rchigh only fell from 357 to 341 ns, since about 150 ns of the peaking time comes from the CSA's rise and the shaper's own bandwidth and does not scale with the time constants. Rd's halves are now 3.43 um wide and Ri's 2.00 um, which shortens both time constants by 13.5 % and keeps Rd Cd = Ri Ci within 0.1 %.
 - **Width and resistance do not scale one for one.** Rd fell 13.5 % for a 14.6 % wider device, and Ri's MOS part 14.5 % for 15.5 %, because of the models' narrow-width terms. We checked both against the rd_kohm and ri_kohm figures of the dcop bench.
-- **Gain lost with the shorter shaping.** The gain fell 1.5 to 2.2 % at every corner, since the fixed delays take a larger share of a shorter pulse. ff_rchigh at code 0 went from 2.625 to 2.578 mV/fC, against 2.55, and the model's gain there read 2.544 mV/fC, so our own model_gain row missed and the Ci fault could catch nothing. Ci's units are now 7.96 um (4 x 133 fF) and Ri's halves 1.95 um, which keeps Ri Ci = Rd Cd (Ri 288.3 kOhm at tt from the dcop bench) and raises the gain by 2.2 %, to 2.633 to 2.682 mV/fC at ff_rchigh and 3.231 to 3.237 at ss_rclow. The peaking times moved by under 2 ns.
+- **Gain lost with the shorter shaping.** The gain fell 1.5 to 2.2 % at every corner, since the fixed delays take a larger share of a shorter pulse. ff_rchigh at code 0 went from 2.625 to 2.578 mV/fC, against 2.55, and the model's gain there read 2.544 mV/fC, so our own model_gain row missed and the Ci fault could catch nothing. Ci's units are now 7.96 um (4 x 133 fF) and Ri's halves 1.95 um, which keeps Ri Ci = Rd Cd (Ri 288.3 kOhm at tt from the dcop bench) and raises the gain by 2.2 %, to 2.633 to 2.682 mV/fC at ff_rchigh and 3.231 to 3.237 at ss_rclow (`signoff sim` of the linearity bench, 2026-12-24). The peaking times moved by under 2 ns.
 - **Readers broke on the doubled figure.** `read_figures` refuses a name printed twice, and the crossings reader wanted `_code` copies. The start-up table reads peaking_ns_80fc, and the crossings reader accepts any copy named after the figure.
 
 ## Channel model
 
-model/cedra_chain.va holds the chain as nodes and elements, and the model bench takes every parameter from block runs at the corner being judged (python3 -m cedra.model). It then runs the model and the transistor channel at 50 fC, and model_agreement judges the shaper peaks. Figures below come from `signoff sim signoff/cedra.toml model` with the core extracted. The first two attempts ran before the peaking re-centre above.
+model/cedra_chain.va holds the chain as nodes and elements, and the model bench takes every parameter from block runs at the corner being judged (python3 -m cedra.model). It then runs the model and the transistor channel at 50 fC, and model_agreement judges the shaper peaks. Figures below come from `signoff sim signoff/cedra.toml model` on 2026-12-24 with the core extracted, at mid code, except the last row's, which come from the signoff run named there. The first two attempts ran before the peaking re-centre above.
 
 | Attempt | Peak error at 50 fC | Where it fails |
 |---|---|---|

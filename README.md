@@ -43,7 +43,7 @@ Ri returns to LIFT rather than to SH. Rlift, 25 kOhm of poly, holds LIFT one pre
 
 ## Results
 
-From `signoff run signoff/cedra.toml` on 2026-12-24 on a clean clone, at the five corners of the locked limits: ss (1.62 V, 0 C, res and cap high), ss_rclow (ss transistors, 1.62 V, 0 C, res and cap low), tt (1.8 V, 27 C), ff (1.98 V, 70 C, res and cap low) and ff_rchigh (ff transistors, 1.62 V, 70 C, res and cap high). The source column says where each figure comes from. "Extracted core" means cedra_amp and cedra_fb extracted from their layout with the shaper network, DAC, discriminator and bias as schematics (signoff calls such a row met on the schematic while four blocks are undrawn). "Model" means the Verilog-A chain with its parameters from that same netlist's block runs. Gain, INL, ENC, the trim path's noise share and the sink margin are judged at trim codes 0, 32 and 63, given in that order. The other rows run at code 32.
+From `signoff run signoff/cedra.toml` on 2026-12-24 on a clean clone (the CI run of the model rows at three codes), at the five corners of the locked limits: ss (1.62 V, 0 C, res and cap high), ss_rclow (ss transistors, 1.62 V, 0 C, res and cap low), tt (1.8 V, 27 C), ff (1.98 V, 70 C, res and cap low) and ff_rchigh (ff transistors, 1.62 V, 70 C, res and cap high). The source column says where each figure comes from. "Extracted core" means cedra_amp and cedra_fb extracted from their layout with the shaper network, DAC, discriminator and bias as schematics (signoff calls such a row met on the schematic while four blocks are undrawn). "Model" means the Verilog-A chain with its parameters from that same netlist's block runs. Gain, INL, ENC, the trim path's noise share, the sink margin and the three model rows are judged at trim codes 0, 32 and 63, given in that order. The other rows run at code 32.
 
 | Row | Source | Limit | ss | ss_rclow | tt | ff | ff_rchigh |
 |---|---|---|---|---|---|---|---|
@@ -59,14 +59,14 @@ From `signoff run signoff/cedra.toml` on 2026-12-24 on a clean clone, at the fiv
 | DAC span down / up (mV) | extracted core | at least 32 | 53.0 / 51.6 | 39.7 / 38.7 | 49.5 / 48.4 | 45.9 / 44.7 | 59.4 / 58.4 |
 | Smallest DAC step (LSB) | extracted core | at least 0 | 0.82 | 0.82 | 0.70 | 0.87 | 0.58 |
 | Power at 1.8 V (uW) | extracted core | at most 250 |  |  | 243.6 |  |  |
-| Model against transistors, 50 fC peak (%) | model and extracted core | at most 3 | 1.27 | 1.96 | 3.39 (missed) | 4.23 (missed) | 3.27 (missed) |
-| Model gain at 50 fC (mV/fC), our own row | model | 2.55 to 3.45 | 2.688 | 3.264 | 2.912 | 3.157 | 2.597 |
-| Discriminator hysteresis (mV), our own row | block run of cedra_disc | 0.2 to 1.5 | 0.696 | 0.682 | 0.758 | 0.834 | 0.857 |
+| Model against transistors, 50 fC peak (%) | model and extracted core | at most 3 | 1.17 / 1.27 / 1.36 | 1.89 / 1.96 / 2.02 | 2.80 / 3.39 / 4.51 (missed) | 3.56 / 4.23 / 4.88 (missed) | 1.93 / 3.27 / 3.90 (missed) |
+| Model gain at 50 fC (mV/fC), our own row | model | 2.55 to 3.45 | 2.689 / 2.688 / 2.688 | 3.265 / 3.264 / 3.264 | 2.913 / 2.912 / 2.911 | 3.158 / 3.157 / 3.156 | 2.598 / 2.597 / 2.596 |
+| Discriminator hysteresis at the code's baseline (mV), our own row | block run of cedra_disc | 0.2 to 1.5 | 0.719 / 0.696 / 0.687 | 0.692 / 0.682 / 0.673 | 0.762 / 0.758 / 0.754 | 0.837 / 0.834 / 0.830 | 0.863 / 0.857 / 0.852 |
 | Second 80 fC peak 5 us later (% of the first), our own row | extracted core | 97 to 103 | 98.7 | 88.4 (missed) | 100.8 | 102.0 | 101.6 |
 | Saturation margin of Ri's output-side sink (V), our own row | extracted core | at least 0.05 | 0.140 / 0.140 / 0.140 | 0.139 / 0.139 / 0.139 | 0.562 / 0.562 / 0.561 | 1.029 / 1.029 / 1.029 | 0.673 / 0.673 / 0.673 |
 | Trim path's share of the output noise power (%), our own row | extracted core | at most 10 | 20.9 / 20.2 / 21.3 (missed) | 13.4 / 13.1 / 14.9 (missed) | 20.6 / 20.1 / 20.4 (missed) | 18.9 / 18.2 / 18.3 (missed) | 23.8 / 22.9 / 23.2 (missed) |
 
-The model bench also prints, with no row, the model's CSA output against the transistor CSA's after 50 fC. It is 0.2 to 1.9 % low at 50 ns and 0.7 to 1.2 % high at 250 and 1000 ns over the five corners, against our aim of 0.5 %. Its peaking time is 18 to 20 ns longer than the channel's at every corner (261 against 241 ns at tt), and its return after 3 us is 0.03 to 0.07 % against the channel's 0.06 to 0.09 %. In by-hand runs of the same decks at tt, the model agreed with the channel at 1 fC (3.033 against 3.034 mV/fC, with the same peaking time) and in small signal within 0.7 % up to 1.3 MHz. The four attempts behind the open row are in doc/notes.md (Channel model).
+The model's error grows with the code, since its block runs sit at mid code while the channel's gain rises by about 2 % from code 0 to 63. The model bench also prints, with no row and at mid code, the model's CSA output against the transistor CSA's after 50 fC. It is 0.2 to 1.9 % low at 50 ns and 0.7 to 1.2 % high at 250 and 1000 ns over the five corners, against our aim of 0.5 %. Its peaking time is 18 to 20 ns longer than the channel's at every corner (261 against 241 ns at tt), and its return after 3 us is 0.03 to 0.07 % against the channel's 0.06 to 0.09 %. In by-hand runs of the same decks at tt, the model agreed with the channel at 1 fC (3.033 against 3.034 mV/fC, with the same peaking time) and in small signal within 0.7 % up to 1.3 MHz. The four attempts behind the open row are in doc/notes.md (Channel model).
 
 Over 20 mismatch samples at tt, the trimmed offset is at most 0.49 fC against 0.8 fC (0.01 to 2.9 fC before trim), the return 3 us after 80 fC is at most 0.45 % against 1 %, the smallest DAC step is 0.61 LSB, and the gain spread is 0.57 %, inside the 1 % stretch row. The worst ENC is 398 e, and the 300 e stretch row is met only at ss_rclow and codes 0 and 32. model_agreement is missed at tt, ff and ff_rchigh, our own row repeat_80fc at ss_rclow, and the trim path still makes 13 to 24 % of the output noise power against our own 10 %. The run ends in SIGNOFF OPEN, and signoff/pending lists every open item with its reason. The three planted faults are caught: trim bits 1 and 2 swapped by dac_monotonic, the shaper's source bias grounded by startup, and Ci's units pasted twice by model_gain, which reads Ci from the netlist. `make dcop` gives every device margin at the five corners, two more crossings and the three codes (doc/operating_point.md), on the schematic.
 
@@ -82,7 +82,7 @@ The tests of the measurement package and the trim procedure:
 
     make test
 
-Both commands run `scripts/setup.sh` first, which installs what is missing (ngspice and make from Debian, numpy, pytest and matplotlib from PyPI). The project also needs `signoff`, the sign-off command installed on this machine, `openvaf`, which compiles the Verilog-A model, and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/cedra.toml` judges every row at every corner, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests, builds the layout and the model (`make model`), runs `signoff run signoff/cedra_core.toml` (DRC, LVS, extraction and the CSA's phase margin on the drawn core) and the whole channel's signoff run, and prints signoff/pending. Magic, from Debian where it is missing, draws the core. `make layout` writes its GDS under build/layout, and every make target that simulates builds it first. The whole CI took 24 minutes on 8 cores on 2026-12-24 on a clean clone, with the model bench at five corners and the three channel faults.
+Both commands run `scripts/setup.sh` first, which installs what is missing (ngspice and make from Debian, numpy, pytest and matplotlib from PyPI). The project also needs `signoff`, the sign-off command installed on this machine, `openvaf`, which compiles the Verilog-A model, and the SKY130 kit under `$PDK_ROOT`. `signoff run signoff/cedra.toml` judges every row at every corner, and only a last line of SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests, builds the layout and the model (`make model`), runs `signoff run signoff/cedra_core.toml` (DRC, LVS, extraction and the CSA's phase margin on the drawn core) and the whole channel's signoff run, and prints signoff/pending. Magic, from Debian where it is missing, draws the core. `make layout` writes its GDS under build/layout, and every make target that simulates builds it first. The whole CI took 26 minutes on 8 cores on 2026-12-24 on a clean clone, with the model bench at five corners and the three channel faults.
 
 Longer runs are make targets whose results are committed, each with its generator in `scripts/`:
 

@@ -141,4 +141,6 @@ model/cedra_chain.va holds the chain as nodes and elements, and the model bench 
 - **The CSA's current is bounded.** Its cascodes carry 7.4 uA, and an input 25 mV high turns M2 off, so a polynomial in the input missed by 9 %. The model takes the input device's exponential current above the bleed against the fixed sink, which fits the DC sweep within 1.6 %.
 - **Model gain at ff_rchigh.** After the peaking re-centre the channel's gain at ff_rchigh was 2.63 mV/fC at 50 fC, and the model read 3 % low, 2.544 mV/fC, under our own model_gain row. The gain re-centre above brings the model to 2.597 mV/fC there.
 
+- **Error grows with the code.** Judged at codes 0, 32 and 63, the error at tt reads 2.8, 3.4 and 4.5 % (signoff run of 2026-12-24). The channel's gain rises by about 2 % from code 0 to 63 as the shaper's output level moves, while every block run sits at mid code, so the model's gain stays within 0.1 %. Block runs at each code's levels would follow it.
+
 The last attempt is the model as it stands. It meets model_agreement at ss and ss_rclow and misses it at tt, ff and ff_rchigh, so the row stays in signoff/pending. What remains is large-signal: the channel's peaking time falls from 269 ns at 1 fC to 241 ns at 50 fC at tt, and the model's only to 261 ns, while each element we modelled carries the channel's current on the channel's own node voltages within 3 %.

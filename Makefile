@@ -53,7 +53,7 @@ startup-runs: setup layout model
 
 # CHANNEL MODEL
 model: setup
-	$(PYTHON) scripts/model_check.py model/cedra_chain.va
+	$(PYTHON) scripts/model_check.py model/cedra_chain.va model/cedra_functions.vams
 	mkdir -p build/model
 	openvaf model/cedra_chain.va -o build/model/cedra_chain.osdi
 

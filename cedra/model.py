@@ -417,6 +417,8 @@ def run(osdi):
     details["cd_units"] = passives["cd_units"]
     details["ci_units"] = passives["ci_units"]
     details["csa_feedthrough_ff"] = csa.feedthrough * 1e15
+    details["csa_amplifier_cin_ff"] = csa.cin * 1e15
+    details["csa_amplifier_cout_ff"] = csa.cout * 1e15
     details["shaper_feedthrough_ff"] = shaper.feedthrough * 1e15
     details["feedback_capacitance_ff"] = loads["cf"][1] * 1e15
     details["rd_small_signal_us"] = nodes["rd"][0] * 1e6

@@ -12,6 +12,7 @@ SMALL_STEP = 2e-3
 SINK_SOFTNESS = 0.02
 BOUND_FLATNESS = 0.01
 BOUND_STEP = 0.25
+GATE_TOLERANCE = 2e-3
 POLYNOMIAL_ORDER = 5
 BITS = 6
 CODES = 1 << BITS
@@ -240,18 +241,89 @@ def level_sensitivity(steps, currents, shifted_currents, shift, span=0.2):
     return float(np.sum(weights * change) / np.sum(weights))
 
 
-def step_levels(time, signal, current, windows):
-    # Mean of each step over the window where the charge of the channel has settled
-    time, signal, current = (np.asarray(values, dtype=float) for values in (time, signal, current))
-    _finite(time, signal, current)
-    levels, currents = [], []
-    for begin, end in windows:
-        inside = (time > begin) & (time < end)
-        if np.count_nonzero(inside) < 3:
-            raise ExtractionError(f"fewer than 3 samples from {begin * 1e6:.4g} to {end * 1e6:.4g} us")
-        levels.append(float(np.mean(signal[inside])))
-        currents.append(float(np.mean(current[inside])))
-    return np.array(levels), np.array(currents)
+@dataclass(frozen=True)
+class Step:
+    size: float
+    current: float
+    driven_charge: float
+    far_charge: float
+
+
+def step(time, across, driven_current, far_current, gates, start, window, tolerance=GATE_TOLERANCE):
+    # One step of a MOS resistor from rest. The currents are into the cell at the driven end and at
+    # the held end. The resistive part follows the voltage across, scaled from its late value, and
+    # what the ends take beyond it until the window opens is their charge.
+    time = _increasing(time)
+    across, driven_current, far_current = (np.asarray(values, dtype=float) for values in (across, driven_current, far_current))
+    _finite(across, driven_current, far_current)
+    if not (across.shape == driven_current.shape == far_current.shape == time.shape):
+        raise ExtractionError("a step's columns differ in length")
+    before = (time > start / 2) & (time < start)
+    inside = (time > start + window[0]) & (time < start + window[1])
+    if np.count_nonzero(before) < 3 or np.count_nonzero(inside) < 3:
+        raise ExtractionError(f"fewer than 3 samples before the step at {start * 1e9:.4g} ns or in its window")
+
+    # GATES AT THE EDGE
+    for name, (column, rest) in gates.items():
+        level = float(np.interp(start, time, np.asarray(column, dtype=float)))
+        if abs(level - rest) > tolerance:
+            raise ExtractionError(f"the step at {start * 1e9:.4g} ns was taken with {name} {(level - rest) * 1e3:+.3g} mV from rest, beyond {tolerance * 1e3:g} mV")
+
+    # SIZE AND LATE CURRENTS
+    moved = across - float(np.mean(across[before]))
+    size = float(np.mean(moved[inside]))
+    if abs(size) < 1e-4:
+        raise ExtractionError(f"the step at {start * 1e9:.4g} ns moved the voltage across by {size * 1e3:.3g} mV only")
+    charges = []
+    for current in (driven_current, far_current):
+        rest = float(np.mean(current[before]))
+        late = float(np.mean(current[inside]))
+        resistive = rest + (late - rest) * moved / size
+        counted = (time > start / 2) & (time <= start + window[0])
+        charges.append(_integral(time[counted], (current - resistive)[counted]))
+    far_rest = float(np.mean(far_current[before]))
+    return Step(size, -(float(np.mean(far_current[inside])) - far_rest), *charges)
+
+
+def charge_polynomial(sizes, charges, linear, side, order=POLYNOMIAL_ORDER):
+    # Charge at one end beyond the linear capacitance that the model holds, as sum of q_k u^k from
+    # k = 2, fitted on the side that a pulse drives, since the kit's charge model kinks at zero.
+    sizes, charges = (np.asarray(values, dtype=float) for values in (sizes, charges))
+    _finite(sizes, charges)
+    if sizes.shape != charges.shape or sizes.ndim != 1:
+        raise ExtractionError("sizes and charges differ in shape")
+    if side not in (-1, 1):
+        raise ExtractionError(f"the side is {side}, not -1 or 1")
+    used = sizes * side > 0
+    if np.count_nonzero(used) < order + 1:
+        raise ExtractionError(f"{np.count_nonzero(used)} steps on the driven side, at least {order + 1} needed")
+    steps = sizes[used]
+    remainder = charges[used] - linear * steps
+    design = np.column_stack([steps ** power for power in range(2, order + 1)])
+    coefficients, *_ = np.linalg.lstsq(design, remainder, rcond=None)
+    scale = max(float(np.max(np.abs(charges[used]))), 1e-30)
+    error = float(np.max(np.abs(design @ coefficients - remainder)) / scale)
+    return tuple(float(value) for value in coefficients), error
+
+
+def level_terms(shifts, sensitivities):
+    # A factor 1 + a d + b d^2 on the current, from the relative change per volt at two shifts
+    shifts, sensitivities = (np.asarray(values, dtype=float) for values in (shifts, sensitivities))
+    _finite(shifts, sensitivities)
+    if shifts.shape != (2,) or sensitivities.shape != (2,):
+        raise ExtractionError("the level terms need exactly two shifts")
+    if np.any(shifts == 0) or shifts[0] == shifts[1]:
+        raise ExtractionError(f"the shifts {shifts[0]:g} and {shifts[1]:g} V must differ and not be zero")
+    design = np.column_stack([shifts, shifts ** 2])
+    first, second = np.linalg.solve(design, sensitivities * shifts)
+    return float(first), float(second)
+
+
+def inside_span(values, low, high, name):
+    values = np.asarray(values, dtype=float)
+    _finite(values)
+    if values.min() < low or values.max() > high:
+        raise ExtractionError(f"{name} runs from {values.min():.4g} to {values.max():.4g} V, outside the {low:.4g} to {high:.4g} V its curves were fitted over")
 
 
 # BOUNDED FEEDBACK
@@ -429,6 +501,12 @@ def _increasing(values):
     if values.ndim != 1 or values.size < 2 or np.any(np.diff(values) <= 0):
         raise ExtractionError("a sweep does not increase")
     return values
+
+
+def _integral(time, values):
+    if time.size < 2:
+        raise ExtractionError("fewer than 2 samples to integrate")
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)))
 
 
 def _finite(*arrays):

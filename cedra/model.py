@@ -3,6 +3,7 @@ import math
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -17,18 +18,25 @@ ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "benches" / "model"
 NGSPICE = "ngspice"
 CHARGE_FC = 50.0
+SMALL_FC = 1.0
+LARGE_FC = 80.0
 MID_CODE = 32
 # The rows name no code, so the model and the discriminator are judged at both ends of the range too
 CODES = (0, MID_CODE, 63)
 CSA_MOMENTS = (50e-9, 250e-9, 1000e-9)
 FEEDBACK_SPAN = 0.3
-STEP_SIZES = (0.005, 0.01, 0.02, 0.04, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3)
-STEP_LENGTH = 0.6e-6
+# Steps reach past what 80 fC drives at ss_rclow, near 0.29 V across Ri
+STEP_SIZES = tuple(sign * size for size in (0.005, 0.01, 0.02, 0.04, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3, 0.35, 0.4) for sign in (1, -1))
+STEP_DELAY = 40e-9
 STEP_EDGE = 5e-9
 # The shaper carries its current from 100 to 250 ns after the charge, and the resistors are read there,
 # since the coupled gate of Rd drifts later in a long step
 STEP_WINDOW = (0.1e-6, 0.25e-6)
-LEVEL_SHIFT = -0.02
+# S dips about 19 mV at 50 fC and more at 80 fC
+LEVEL_SHIFTS = (-0.01, -0.03)
+LEVEL_SIZES = tuple(sign * size for size in (0.02, 0.04, 0.1, 0.16, 0.2) for sign in (1, -1))
+# X falls below S on a charge, and LIFT rises above it
+PULSE_SIDE = {"rd": -1, "ri": 1}
 PROBE_FREQUENCY = 1e6
 PROBE_VOLTAGE = 0.1
 
@@ -51,6 +59,16 @@ OPERATING_NODES = {
 
 class ModelError(BenchError):
     pass
+
+
+@dataclass(frozen=True)
+class Resistor:
+    coefficients: tuple
+    error: float
+    level: tuple
+    charges: tuple
+    span: tuple
+    sensitivities: tuple
 
 
 # NGSPICE RUNS
@@ -108,8 +126,9 @@ def operating_point(runner):
     return levels, baselines
 
 
-def amplifiers(runner, levels):
-    runner.run("amplifier", FIXTURES / "amplifier.sp", levels)
+def amplifiers(runner, levels, baselines):
+    # The shaper's output curve reaches from code 0's baseline to code 63's and beyond, as a pulse drives it
+    runner.run("amplifier", FIXTURES / "amplifier.sp", {**levels, "baseline_low": min(baselines.values())})
     responses = {}
     for port in ("csa_in", "csa_out", "shaper_in", "shaper_out"):
         table = runner.table(f"amplifier_{port}.txt", "frequency", 9)
@@ -146,38 +165,56 @@ def network(runner, levels):
     return result
 
 
-def resistors(runner, levels):
-    # Each step goes out from the level and comes back to it for as long
-    steps = []
-    for size in STEP_SIZES:
-        steps += [size, -size]
-    period = 2 * STEP_LENGTH
-    points = []
-    for index, step in enumerate(steps):
-        begin = index * period
-        points.append(f"{begin:.6g} 0 {begin + STEP_EDGE:.6g} {step:.6g} {begin + STEP_LENGTH:.6g} {step:.6g} {begin + STEP_LENGTH + STEP_EDGE:.6g} 0")
-    duration = len(steps) * period
-    (runner.folder / "steps.inc").write_text("Vsteps steps 0 pwl(" + " ".join(points) + ")\n")
-    runner.run("resistors", FIXTURES / "resistors.sp", {**levels, "duration": duration, "shift": LEVEL_SHIFT})
+def resistors(runner, levels, nodes, passives):
+    # Every step is its own transient from the operating point, plain first and then at two common shifts
+    pairs = [(size, 0.0) for size in STEP_SIZES]
+    pairs += [(size, shift) for shift in LEVEL_SHIFTS for size in LEVEL_SIZES]
+    # ngspice reads a minus sign in a vector literal as a subtraction, so each element is set alone
+    lines = [".control", f"let sizes = vector({len(pairs)})", f"let shifts = vector({len(pairs)})"]
+    for index, (size, shift) in enumerate(pairs):
+        lines += [f"let sizes[{index}] = {size:.6g}", f"let shifts[{index}] = {shift:.6g}"]
+    (runner.folder / "steps.inc").write_text("\n".join(lines + [".endc", ""]))
+    settings = {**levels, "delay": STEP_DELAY, "edge": STEP_EDGE, "length": STEP_DELAY + STEP_WINDOW[1] + STEP_EDGE}
+    log = runner.run("resistors", FIXTURES / "resistors.sp", settings)
+    rest = printed(log, {"v(xnet.xgate)", "v(xnet.shgate)"})
 
-    windows = []
-    for index in range(len(steps)):
-        begin = index * period
-        windows += [(begin + STEP_WINDOW[0], begin + STEP_WINDOW[1]), (begin + STEP_LENGTH + STEP_WINDOW[0], begin + STEP_LENGTH + STEP_WINDOW[1])]
+    # Each end's capacitance that the model already holds, for a step of the driven end
+    linear = {
+        "rd": (passives["cd"] + nodes["x"][0] + nodes["rd"][1], -nodes["rd"][1]),
+        "ri": (nodes["lift"][0] + nodes["ri"][1], -nodes["ri"][1]),
+    }
+    driven = {"rd": (1, 5), "ri": (3, 6)}
     curves = {}
     for name in ("rd", "ri"):
-        sweeps = []
-        for suffix in ("", "_shifted"):
-            table = runner.table(f"resistor_{name}{suffix}.txt", "time", 4)
-            seen, currents = extract.step_levels(table.column(0), table.column(1), table.column(2), windows)
-            if np.max(np.abs(seen[0::2] - np.array(steps))) > 1e-4 or np.max(np.abs(seen[1::2])) > 1e-4:
-                raise ModelError(f"the steps of the {name}{suffix} sweep read back {seen[0::2]} against {steps}")
+        found = []
+        for index, (size, shift) in enumerate(pairs):
+            table = runner.table(f"resistor_{name}_{index}.txt", "time", 9)
+            across = table.column(driven[name][0]) - table.column(2)
+            gates = {"the coupled gate": (table.column(7), rest["v(xnet.xgate)"]), "the follower's gate": (table.column(8), rest["v(xnet.shgate)"])}
+            taken = extract.step(table.column(0), across, -table.column(driven[name][1]), -table.column(4), gates, STEP_DELAY, STEP_WINDOW)
+            if abs(taken.size - size) > 0.02 * abs(size):
+                raise ModelError(f"the {name} step {index} moved {taken.size * 1e3:.4g} mV across, against {size * 1e3:.4g} mV asked for")
+            found.append(taken)
+        plain = found[:len(STEP_SIZES)]
+        steps = np.array([taken.size for taken in plain])
+        currents = np.array([taken.current for taken in plain])
+        coefficients, error = extract.polynomial(steps, currents)
 
-            # Each step against the level just after it, so a slow drift of the gate lines cancels
-            sweeps.append(currents[0::2] - currents[1::2])
-        coefficients, error = extract.polynomial(np.array(steps), sweeps[0])
-        sensitivity = extract.level_sensitivity(np.array(steps), sweeps[0], sweeps[1], LEVEL_SHIFT)
-        curves[name] = (coefficients, error, sensitivity)
+        # LEVEL AS A PULSE MOVES IT
+        sensitivities = []
+        for number, shift in enumerate(LEVEL_SHIFTS):
+            shifted = found[len(STEP_SIZES) + number * len(LEVEL_SIZES):][:len(LEVEL_SIZES)]
+            reference = [plain[STEP_SIZES.index(size)] for size in LEVEL_SIZES]
+            sensitivities.append(extract.level_sensitivity(np.array([taken.size for taken in reference]), np.array([taken.current for taken in reference]),
+                                                           np.array([taken.current for taken in shifted]), shift))
+        level = extract.level_terms(LEVEL_SHIFTS, sensitivities)
+
+        # CHARGE AT EACH END
+        side = PULSE_SIDE[name]
+        charges = [extract.charge_polynomial(steps, [getattr(taken, end) for taken in plain], capacitance, side)
+                   for end, capacitance in zip(("driven_charge", "far_charge"), linear[name])]
+        span = (float(steps.min()), float(steps.max()))
+        curves[name] = Resistor(coefficients, error, level, charges, span, sensitivities)
     return curves
 
 
@@ -199,11 +236,14 @@ def feedback(runner, levels):
 
 def dac(runner, levels):
     log = runner.run("dac", FIXTURES / "dac.sp", levels)
-    lift = np.array(series(log, "vlift#branch"))
-    sh = np.array(series(log, "vsh#branch"))
-    if lift.size != extract.CODES or sh.size != extract.CODES:
-        raise ModelError(f"the DAC run gave {lift.size} and {sh.size} codes, expected {extract.CODES}")
-    return extract.dac(lift), extract.dac(sh), lift, sh
+    names = ("vlift#branch", "vsh#branch", "lift_conductance", "sh_conductance", "lift_capacitance", "sh_capacitance")
+    found = {name: np.array(series(log, name)) for name in names}
+    for name, values in found.items():
+        if values.size != extract.CODES:
+            raise ModelError(f"the DAC run gave {values.size} codes of {name}, expected {extract.CODES}")
+    lift = found["vlift#branch"]
+    loads = {name: extract.dac(found[name]) for name in names[2:]}
+    return extract.dac(lift), extract.dac(found["vsh#branch"]), lift, loads
 
 
 def discriminator(runner, levels, code, baseline):
@@ -270,9 +310,8 @@ def netlist_values(runner):
 
 # MODEL PARAMETERS
 
-def parameters(levels, csa, shaper, outputs, passives, nodes, curves, mf, loads, dac_lift, dac_sh, lift_dac_currents, disc):
-    rd, _, rd_level = curves["rd"]
-    ri, _, ri_level = curves["ri"]
+def parameters(levels, csa, shaper, outputs, passives, nodes, curves, mf, loads, trim, disc):
+    dac_lift, dac_sh, lift_dac_currents, sinks = trim
 
     # DC BALANCE OF LIFT
     # LIFT sits one pre-shift above SH, carried through Rlift by the DAC and by the network's own feed
@@ -293,10 +332,10 @@ def parameters(levels, csa, shaper, outputs, passives, nodes, curves, mf, loads,
         "shaper_pole": shaper.pole, "shaper_vin": levels["shaper_in"], "shaper_vout": levels["shaper_out"],
         "cf": passives["cf"] + csa.feedthrough, "mf_bound": mf.bound, "mf_slope": mf.slope, "copies": mf.copies,
         "cd": passives["cd"], "cx": nodes["x"][0] - delayed_charge, "rd_c": nodes["rd"][1] + delayed_charge,
-        "rd_level": rd_level, "rd_delay": nodes["rd_delay"],
-        "ri_c": nodes["ri"][1], "ri_level": ri_level, "rlift": passives["rlift"], "ci": passives["ci"], "rn": passives["rn"],
-        "cl": passives["cl"], "csh": nodes["sh"][0] - passives["cl"], "cs": nodes["s"][0] - delayed_charge, "clift": nodes["lift"][0],
-        "lift_g": nodes["lift"][1], "lift_level": levels["lift_level"],
+        "rd_delay": nodes["rd_delay"],
+        "ri_c": nodes["ri"][1], "rlift": passives["rlift"], "ci": passives["ci"], "rn": passives["rn"],
+        "cl": passives["cl"], "cs": nodes["s"][0] - delayed_charge,
+        "lift_level": levels["lift_level"],
         "dac_lift": dac_lift.base + own_feed, "dac_sh": dac_sh.base,
         "disc_offset": disc.offset, "disc_slope": disc.slope, "disc_hysteresis": disc.hysteresis, "disc_delay": disc.delay,
         "v_iamp": levels["v_iamp"], "v_ifb": levels["v_ifb"], "v_ish": levels["v_ish"], "v_idac": levels["v_idac"],
@@ -309,26 +348,51 @@ def parameters(levels, csa, shaper, outputs, passives, nodes, curves, mf, loads,
         values[f"{amplifier}_gout"] = output[0]
         for index in range(1, extract.POLYNOMIAL_ORDER):
             values[f"{amplifier}_gout{index + 1}"] = output[index]
-    for index in range(extract.POLYNOMIAL_ORDER):
-        values[f"rd_g{index + 1}"] = rd[index]
-        values[f"ri_g{index + 1}"] = ri[index]
+
+    # MOS RESISTORS
+    for name, ends in (("rd", ("x", "s")), ("ri", ("lift", "s"))):
+        resistor = curves[name]
+        for index in range(extract.POLYNOMIAL_ORDER):
+            values[f"{name}_g{index + 1}"] = resistor.coefficients[index]
+        values[f"{name}_level"], values[f"{name}_level2"] = resistor.level
+        values[f"{name}_span"] = min(-resistor.span[0], resistor.span[1])
+        for end, (charge, _) in zip(ends, resistor.charges):
+            for index, value in enumerate(charge):
+                values[f"{name}_charge_{end}{index + 2}"] = value
+
+    # TRIM DAC AND THE CONDUCTANCE OF ITS SINKS
+    # The network's run holds mid code, where only the top bit is set.
+    values["lift_g"] = nodes["lift"][1] - sinks["lift_conductance"].weights[-1]
+    values["sh_g"] = nodes["sh"][1] - sinks["sh_conductance"].weights[-1]
+    values["clift"] = nodes["lift"][0] - sinks["lift_capacitance"].weights[-1]
+    values["csh"] = nodes["sh"][0] - passives["cl"] - sinks["sh_capacitance"].weights[-1]
     for bit in range(extract.BITS):
         values[f"dac_lift_bit{bit}"] = dac_lift.weights[bit]
         values[f"dac_sh_bit{bit}"] = dac_sh.weights[bit]
-    for name in ("cx", "cs", "clift", "csh", "lift_g", "csa_cin", "csa_cout"):
+        values[f"lift_g_bit{bit}"] = sinks["lift_conductance"].weights[bit]
+        values[f"sh_g_bit{bit}"] = sinks["sh_conductance"].weights[bit]
+        values[f"clift_bit{bit}"] = sinks["lift_capacitance"].weights[bit]
+        values[f"csh_bit{bit}"] = sinks["sh_capacitance"].weights[bit]
+    for name in ("cx", "cs", "clift", "csh", "lift_g", "sh_g", "csa_cin", "csa_cout"):
         if not values[name] >= 0:
             raise ModelError(f"{name} comes out at {values[name]:.4g}, below zero")
     return values, own_feed
 
 
-# CHANNEL AND MODEL AT 50 FC
+# CHANNEL AND MODEL AFTER ONE CHARGE
 
-def pulses(runner, code):
-    settings = {"charge": CHARGE_FC * 1e-15, **{f"bit{bit}": code >> bit & 1 for bit in range(extract.BITS)}}
-    runner.run(f"channel_code{code}", FIXTURES / "channel.sp", settings)
+def pulses(runner, code, charge, curves):
+    settings = {"charge": charge * 1e-15, **{f"bit{bit}": code >> bit & 1 for bit in range(extract.BITS)}}
+    suffix = "" if charge == CHARGE_FC else f"_{charge:g}fc"
+    runner.run(f"channel_code{code}{suffix}", FIXTURES / "channel.sp", settings)
     channel = runner.table("channel_pulse.txt", "time", 4)
-    runner.run(f"chain_code{code}", FIXTURES / "chain.sp", settings)
-    chain = runner.table("chain_pulse.txt", "time", 4)
+    runner.run(f"chain_code{code}{suffix}", FIXTURES / "chain.sp", settings)
+    chain = runner.table("chain_pulse.txt", "time", 7)
+
+    # The model holds only while each resistor stays where its steps were taken
+    for name, (first, second) in (("rd", (4, 5)), ("ri", (6, 5))):
+        low, high = curves[name].span
+        extract.inside_span(chain.column(first) - chain.column(second), low, high, f"the model's {name} at {charge:g} fC and code {code}")
     return channel, chain
 
 
@@ -377,15 +441,14 @@ def run(osdi):
 
     # BLOCK RUNS
     levels, baselines = operating_point(runner)
-    csa, shaper, outputs = amplifiers(runner, levels)
-    nodes = network(runner, levels)
-    curves = resistors(runner, levels)
-    mf, loads = feedback(runner, levels)
-    dac_lift, dac_sh, lift_currents, _ = dac(runner, levels)
-    discriminators = {code: discriminator(runner, levels, code, baselines[code]) for code in CODES}
     passives = netlist_values(runner)
-    values, own_feed = parameters(levels, csa, shaper, outputs, passives, nodes, curves, mf, loads, dac_lift, dac_sh,
-                                  lift_currents, discriminators[MID_CODE])
+    csa, shaper, outputs = amplifiers(runner, levels, baselines)
+    nodes = network(runner, levels)
+    curves = resistors(runner, levels, nodes, passives)
+    mf, loads = feedback(runner, levels)
+    trim = dac(runner, levels)
+    discriminators = {code: discriminator(runner, levels, code, baselines[code]) for code in CODES}
+    values, own_feed = parameters(levels, csa, shaper, outputs, passives, nodes, curves, mf, loads, trim, discriminators[MID_CODE])
     line = ".model chain cedra_chain " + " ".join(f"{key}={value:.9g}" for key, value in values.items())
     (folder / "chain.inc").write_text("* MODEL PARAMETERS FROM THE BLOCK RUNS\n" + _wrapped(line) + "\n")
 
@@ -393,12 +456,27 @@ def run(osdi):
     figures = []
     details = {}
     for code in CODES:
-        compared = compare(*pulses(runner, code))
+        compared = compare(*pulses(runner, code, CHARGE_FC, curves))
         hysteresis = discriminators[code].hysteresis * 1e3
         for name, value in (("peak_error_pct", compared["peak_error_pct"]), ("model_gain_mv_fc", compared["model_gain_mv_fc"]), ("hysteresis_mv", hysteresis)):
             figures += [(name, value), (f"{name}_code{code}", value)]
         if code == MID_CODE:
             details = {name: value for name, value in compared.items() if name not in ("peak_error_pct", "model_gain_mv_fc")}
+
+    # SMALL AND LARGE CHARGES
+    small = {}
+    for code in CODES:
+        small[code] = compare(*pulses(runner, code, SMALL_FC, curves))
+    large = compare(*pulses(runner, MID_CODE, LARGE_FC, curves))
+    figures += [("peak_error_1fc_pct", small[MID_CODE]["peak_error_pct"]), ("peak_error_80fc_pct", large["peak_error_pct"])]
+    changes = {}
+    for name in ("channel", "model"):
+        changes[name] = (small[CODES[-1]][f"{name}_gain_mv_fc"] / small[CODES[0]][f"{name}_gain_mv_fc"] - 1) * 100
+        details[f"{name}_gain_change_1fc_pct"] = changes[name]
+    figures.append(("gain_change_error_pts", abs(changes["model"] - changes["channel"])))
+    for name, compared in (("1fc", small[MID_CODE]), ("80fc", large)):
+        for key in ("channel_peak_mv", "model_peak_mv", "channel_peaking_ns", "model_peaking_ns", "peak_error_signed_pct"):
+            details[f"{key}_{name}"] = compared[key]
 
     # FIGURES AT MID CODE
     details["csa_gout_ac_us"] = csa.gout * 1e6
@@ -407,8 +485,13 @@ def run(osdi):
         (_, _, _, input_error), (_, output_error) = outputs[amplifier]
         details[f"{amplifier}_input_fit_error_pct"] = input_error * 100
         details[f"{amplifier}_output_fit_error_pct"] = output_error * 100
-    details["rd_fit_error_pct"] = curves["rd"][1] * 100
-    details["ri_fit_error_pct"] = curves["ri"][1] * 100
+    for name, resistor in curves.items():
+        details[f"{name}_fit_error_pct"] = resistor.error * 100
+        for shift, sensitivity in zip(LEVEL_SHIFTS, resistor.sensitivities):
+            details[f"{name}_level_at_{abs(shift) * 1e3:.0f}mv_per_v"] = sensitivity
+        for end, (_, error) in zip(("driven", "far"), resistor.charges):
+            details[f"{name}_{end}_charge_fit_error_pct"] = error * 100
+    dac_lift, dac_sh = trim[0], trim[1]
     lsb = abs(dac_lift.weights[0])
     details["dac_lift_residual_lsb"] = dac_lift.residual / lsb
     details["dac_sh_residual_lsb"] = dac_sh.residual / lsb

@@ -53,6 +53,7 @@ module cedra_chain(in, hit, vth, trim0, trim1, trim2, trim3, trim4, trim5, iamp,
     parameter real rd_g4 = 0;
     parameter real rd_g5 = 0;
     parameter real rd_c = 0;
+    parameter real rd_span = 0.4 from (0:inf);
     parameter real rd_level = 0;
     parameter real rd_level2 = 0;
     parameter real rd_charge_x2 = 0;
@@ -70,6 +71,7 @@ module cedra_chain(in, hit, vth, trim0, trim1, trim2, trim3, trim4, trim5, iamp,
     parameter real ri_g4 = 0;
     parameter real ri_g5 = 0;
     parameter real ri_c = 0;
+    parameter real ri_span = 0.4 from (0:inf);
     parameter real ri_level = 0;
     parameter real ri_level2 = 0;
     parameter real ri_charge_lift2 = 0;
@@ -87,6 +89,18 @@ module cedra_chain(in, hit, vth, trim0, trim1, trim2, trim3, trim4, trim5, iamp,
     parameter real csh = 0.1p from [0:inf);
     parameter real cs = 0.05p from [0:inf);
     parameter real clift = 0.05p from [0:inf);
+    parameter real clift_bit0 = 0;
+    parameter real clift_bit1 = 0;
+    parameter real clift_bit2 = 0;
+    parameter real clift_bit3 = 0;
+    parameter real clift_bit4 = 0;
+    parameter real clift_bit5 = 0;
+    parameter real csh_bit0 = 0;
+    parameter real csh_bit1 = 0;
+    parameter real csh_bit2 = 0;
+    parameter real csh_bit3 = 0;
+    parameter real csh_bit4 = 0;
+    parameter real csh_bit5 = 0;
     parameter real lift_g = 0 from [0:inf);
     parameter real lift_g_bit0 = 0;
     parameter real lift_g_bit1 = 0;
@@ -160,8 +174,8 @@ module cedra_chain(in, hit, vth, trim0, trim1, trim2, trim3, trim4, trim5, iamp,
         I(x_far, vss) <+ V(x_far, vss) - V(x, vss) + rd_delay * ddt(V(x_far, vss));
         I(s_far, vss) <+ V(s_far, vss) - V(s, vss) + rd_delay * ddt(V(s_far, vss));
         rd_factor = level_factor(V(s, vss) - shaper_vin, rd_level, rd_level2);
-        I(x, vss) <+ polynomial(V(x, s_far), rd_g1, rd_g2, rd_g3, rd_g4, rd_g5) * rd_factor;
-        I(vss, s) <+ polynomial(V(x_far, s), rd_g1, rd_g2, rd_g3, rd_g4, rd_g5) * rd_factor;
+        I(x, vss) <+ bounded_polynomial(V(x, s_far), rd_span, rd_g1, rd_g2, rd_g3, rd_g4, rd_g5) * rd_factor;
+        I(vss, s) <+ bounded_polynomial(V(x_far, s), rd_span, rd_g1, rd_g2, rd_g3, rd_g4, rd_g5) * rd_factor;
         I(x, s) <+ ddt(rd_c * V(x, s));
 
         // Rd's gate-channel charge at each end, beyond what its capacitances hold
@@ -176,16 +190,15 @@ module cedra_chain(in, hit, vth, trim0, trim1, trim2, trim3, trim4, trim5, iamp,
 
         // INTEGRATOR NETWORK
         ri_factor = level_factor(V(s, vss) - shaper_vin, ri_level, ri_level2);
-        I(lift, s) <+ polynomial(V(lift, s), ri_g1, ri_g2, ri_g3, ri_g4, ri_g5) * ri_factor;
+        I(lift, s) <+ bounded_polynomial(V(lift, s), ri_span, ri_g1, ri_g2, ri_g3, ri_g4, ri_g5) * ri_factor;
         I(lift, s) <+ ddt(ri_c * V(lift, s));
         I(lift, vss) <+ ddt(charge(V(lift, s), ri_charge_lift2, ri_charge_lift3, ri_charge_lift4, ri_charge_lift5));
         I(s, vss) <+ ddt(charge(V(lift, s), ri_charge_s2, ri_charge_s3, ri_charge_s4, ri_charge_s5));
         I(lift, sh) <+ V(lift, sh) / rlift;
-        I(lift, vss) <+ ddt(clift * V(lift, vss));
         I(s, vss) <+ ddt(cs * V(s, vss));
         I(s, null) <+ ddt(ci * V(s, null));
         I(null, sh) <+ V(null, sh) / rn;
-        I(sh, vss) <+ ddt((cl + csh) * V(sh, vss));
+        I(sh, vss) <+ ddt(cl * V(sh, vss));
 
         // TRIM DAC
         b0 = smooth_step((V(trim0, vss) - V(vdd, vss) / 2) / dac_edge);
@@ -204,6 +217,10 @@ module cedra_chain(in, hit, vth, trim0, trim1, trim2, trim3, trim4, trim5, iamp,
             + b4 * lift_g_bit4 + b5 * lift_g_bit5) * (V(lift, vss) - lift_level);
         I(sh, vss) <+ (sh_g + b0 * sh_g_bit0 + b1 * sh_g_bit1 + b2 * sh_g_bit2 + b3 * sh_g_bit3
             + b4 * sh_g_bit4 + b5 * sh_g_bit5) * (V(sh, vss) - shaper_vout);
+        I(lift, vss) <+ ddt((clift + b0 * clift_bit0 + b1 * clift_bit1 + b2 * clift_bit2 + b3 * clift_bit3
+            + b4 * clift_bit4 + b5 * clift_bit5) * V(lift, vss));
+        I(sh, vss) <+ ddt((csh + b0 * csh_bit0 + b1 * csh_bit1 + b2 * csh_bit2 + b3 * csh_bit3
+            + b4 * csh_bit4 + b5 * csh_bit5) * V(sh, vss));
 
         // DISCRIMINATOR
         // The simulator's step control does not foresee the trip on a slow input, so a deck bounds the step near it.
@@ -229,6 +246,7 @@ module cedra_mos_resistor(a, b, ref);
     parameter real g3 = 0;
     parameter real g4 = 0;
     parameter real g5 = 0;
+    parameter real span = 0.4 from (0:inf);
     parameter real level = 0;
     parameter real level2 = 0;
     parameter real level_ref = 1.22;
@@ -253,8 +271,8 @@ module cedra_mos_resistor(a, b, ref);
         I(a_far, ref) <+ V(a_far, ref) - V(a, ref) + delay * ddt(V(a_far, ref));
         I(b_far, ref) <+ V(b_far, ref) - V(b, ref) + delay * ddt(V(b_far, ref));
         factor = level_factor(V(b, ref) - level_ref, level, level2);
-        I(a, ref) <+ polynomial(V(a, b_far), g1, g2, g3, g4, g5) * factor;
-        I(ref, b) <+ polynomial(V(a_far, b), g1, g2, g3, g4, g5) * factor;
+        I(a, ref) <+ bounded_polynomial(V(a, b_far), span, g1, g2, g3, g4, g5) * factor;
+        I(ref, b) <+ bounded_polynomial(V(a_far, b), span, g1, g2, g3, g4, g5) * factor;
         I(a, b) <+ ddt(c * V(a, b));
         I(a, ref) <+ ddt(ca * V(a, ref) + charge(V(a, b), charge_a2, charge_a3, charge_a4, charge_a5));
         I(b, ref) <+ ddt(cb * V(b, ref) + charge(V(a, b), charge_b2, charge_b3, charge_b4, charge_b5));

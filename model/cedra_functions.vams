@@ -23,6 +23,18 @@
         smooth_step = 0.5 * (1 + tanh(argument));
     endfunction
 
+    // The resistor's polynomial inside the span its steps covered, carried on with its end slope beyond,
+    // so that a start-up or an operating-point search far outside it finds no false solution.
+    analog function real bounded_polynomial;
+        input u, span, g1, g2, g3, g4, g5;
+        real u, span, g1, g2, g3, g4, g5, held, slope;
+        begin
+            held = min(max(u, -span), span);
+            slope = g1 + 2 * g2 * held + 3 * g3 * held * held + 4 * g4 * held * held * held + 5 * g5 * held * held * held * held;
+            bounded_polynomial = polynomial(held, g1, g2, g3, g4, g5) + slope * (u - held);
+        end
+    endfunction
+
     // Sum of q_k u^k from the square term up, since the linear part is in the capacitances
     analog function real charge;
         input u, q2, q3, q4, q5;
@@ -33,5 +45,6 @@
     analog function real level_factor;
         input shift, first, second;
         real shift, first, second;
-        level_factor = 1 + first * shift + second * shift * shift;
+        // The shift is held within the 0.1 V that any pulse moves S
+        level_factor = 1 + first * min(max(shift, -0.1), 0.1) + second * pow(min(max(shift, -0.1), 0.1), 2);
     endfunction

@@ -135,19 +135,139 @@ def test_level_sensitivity_refuses_an_unshifted_run():
         extract.level_sensitivity(STEPS, currents, currents, 0.0)
 
 
-def test_step_levels_read_each_window():
-    time = np.linspace(0, 4e-6, 4001)
-    level = np.where(time < 1e-6, 0.0, np.where(time < 2e-6, 0.1, np.where(time < 3e-6, 0.0, -0.1)))
-    current = 6e-6 * level + 1e-9
-    levels, currents = extract.step_levels(time, level, current, [(1.1e-6, 1.9e-6), (2.1e-6, 2.9e-6), (3.1e-6, 3.9e-6)])
-    assert levels == pytest.approx([0.1, 0.0, -0.1], abs=1e-12)
-    assert currents - currents[1] == pytest.approx([6e-7, 0.0, -6e-7], rel=1e-9)
+# STEPS FROM REST
+
+EDGE_START = 40e-9
+EDGE_LENGTH = 5e-9
+WINDOW = (0.1e-6, 0.25e-6)
+CONDUCTANCE = 5e-6
+LINEAR = 0.4e-12
+# Charge of each end beyond the linear capacitance, q2 u^2 + q3 u^3 (C)
+DRIVEN_CHARGE = (2e-12, -6e-12, 0.0, 0.0)
+FAR_CHARGE = (-1e-12, 3e-12, 0.0, 0.0)
+SIZES = np.array([sign * size for size in (0.005, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4) for sign in (1, -1)])
 
 
-def test_step_levels_refuse_an_empty_window():
-    time = np.linspace(0, 1e-6, 11)
+def ramp(time, size):
+    return size * np.clip((time - EDGE_START) / EDGE_LENGTH, 0, 1)
+
+
+def charge(u, coefficients):
+    return sum(value * u ** (power + 2) for power, value in enumerate(coefficients))
+
+
+def stepped(size, displaced=0.0, far_linear=-0.1e-12):
+    # A resistor with a known nonlinear capacitor at each end, as the step bench records it
+    time = np.linspace(0, 0.3e-6, 30001)
+    u = ramp(time, size)
+    slope = np.gradient(u, time)
+    driven = CONDUCTANCE * u + (LINEAR + 2 * DRIVEN_CHARGE[0] * u + 3 * DRIVEN_CHARGE[1] * u ** 2) * slope
+    far = -CONDUCTANCE * u + (far_linear + 2 * FAR_CHARGE[0] * u + 3 * FAR_CHARGE[1] * u ** 2) * slope
+    gate = np.where(time > EDGE_START / 2, 0.6 + displaced, 0.6)
+    return time, u + 1.2, driven + 1e-10, far - 1e-10, {"gate": (gate, 0.6)}
+
+
+def test_a_step_gives_its_current_and_the_charge_of_each_end():
+    taken = extract.step(*stepped(-0.2), EDGE_START, WINDOW)
+    assert taken.size == pytest.approx(-0.2, rel=1e-6)
+    assert taken.current == pytest.approx(CONDUCTANCE * -0.2, rel=1e-6)
+    assert taken.driven_charge == pytest.approx(LINEAR * -0.2 + charge(-0.2, DRIVEN_CHARGE), rel=1e-3)
+    assert taken.far_charge == pytest.approx(-0.1e-12 * -0.2 + charge(-0.2, FAR_CHARGE), rel=1e-3)
+
+
+def test_the_charge_reader_gives_back_a_known_nonlinear_capacitor():
+    steps = [extract.step(*stepped(size), EDGE_START, WINDOW) for size in SIZES]
+    sizes = np.array([taken.size for taken in steps])
+    for side in (-1, 1):
+        found, error = extract.charge_polynomial(sizes, [taken.driven_charge for taken in steps], LINEAR, side)
+        assert found == pytest.approx(DRIVEN_CHARGE, abs=2e-14)
+        assert error < 1e-3
+        found, _ = extract.charge_polynomial(sizes, [taken.far_charge for taken in steps], -0.1e-12, side)
+        assert found == pytest.approx(FAR_CHARGE, abs=2e-14)
+
+
+def test_the_charge_reader_keeps_to_the_driven_side():
+    # Another square term on the other side of zero, as the kit's charge model kinks there
+    charges = np.where(SIZES < 0, charge(SIZES, DRIVEN_CHARGE), charge(SIZES, (-5e-12, 0.0, 0.0, 0.0)))
+    found, _ = extract.charge_polynomial(SIZES, charges, 0.0, -1)
+    assert found == pytest.approx(DRIVEN_CHARGE, abs=1e-15)
+    found, _ = extract.charge_polynomial(SIZES, charges, 0.0, 1)
+    assert found == pytest.approx((-5e-12, 0.0, 0.0, 0.0), abs=1e-15)
+
+
+def test_the_charge_reader_takes_off_only_the_linear_capacitance_it_is_given():
+    charges = LINEAR * SIZES + charge(SIZES, DRIVEN_CHARGE)
+    found, _ = extract.charge_polynomial(SIZES, charges, 2 * LINEAR, -1)
+    assert found != pytest.approx(DRIVEN_CHARGE, abs=1e-13)
+
+
+def test_the_charge_reader_refuses_too_few_steps_and_a_wrong_side():
+    with pytest.raises(ExtractionError, match="driven side"):
+        extract.charge_polynomial(SIZES[:6], SIZES[:6] * 0, 0.0, 1)
+    with pytest.raises(ExtractionError, match="side"):
+        extract.charge_polynomial(SIZES, SIZES * 0, 0.0, 0)
+
+
+def test_the_charge_reader_refuses_a_garbled_charge():
+    charges = charge(SIZES, DRIVEN_CHARGE)
+    charges[3] = np.nan
+    with pytest.raises(ExtractionError, match="not finite"):
+        extract.charge_polynomial(SIZES, charges, 0.0, -1)
+
+
+@pytest.mark.parametrize("displaced", [3e-3, -3e-3])
+def test_a_step_taken_with_a_displaced_gate_is_refused(displaced):
+    with pytest.raises(ExtractionError, match="from rest"):
+        extract.step(*stepped(-0.2, displaced=displaced), EDGE_START, WINDOW)
+
+
+def test_a_step_taken_near_rest_is_read():
+    assert extract.step(*stepped(-0.2, displaced=1e-3), EDGE_START, WINDOW).size == pytest.approx(-0.2, rel=1e-6)
+
+
+def test_a_step_that_did_not_move_is_refused():
+    time, across, driven, far, gates = stepped(0.0)
+    with pytest.raises(ExtractionError, match="moved the voltage across"):
+        extract.step(time, across, driven, far, gates, EDGE_START, WINDOW)
+
+
+def test_a_step_with_a_short_record_is_refused():
+    time, across, driven, far, gates = stepped(-0.2)
+    short = time < 0.12e-6
+    gates = {"gate": (gates["gate"][0][short], 0.6)}
     with pytest.raises(ExtractionError, match="fewer than 3"):
-        extract.step_levels(time, time, time, [(0.5e-6, 0.55e-6)])
+        extract.step(time[short], across[short], driven[short], far[short], gates, EDGE_START, WINDOW)
+
+
+# LEVEL TERMS
+
+def test_level_terms_give_back_a_square_law():
+    first, second = 4.0, 30.0
+    shifts = np.array([-0.01, -0.03])
+    sensitivities = first + second * shifts
+    assert extract.level_terms(shifts, sensitivities) == pytest.approx((first, second), rel=1e-9)
+    assert extract.level_terms(shifts[::-1], sensitivities[::-1]) == pytest.approx((first, second), rel=1e-9)
+
+
+def test_level_terms_need_two_distinct_shifts():
+    with pytest.raises(ExtractionError, match="exactly two"):
+        extract.level_terms([-0.01], [4.0])
+    with pytest.raises(ExtractionError, match="must differ"):
+        extract.level_terms([-0.01, -0.01], [4.0, 4.0])
+    with pytest.raises(ExtractionError, match="must differ"):
+        extract.level_terms([0.0, -0.01], [4.0, 4.0])
+
+
+# SPAN OF THE CURVES
+
+def test_a_voltage_inside_the_span_passes():
+    extract.inside_span(np.array([-0.39, 0.0, 0.2]), -0.4, 0.4, "Rd")
+
+
+@pytest.mark.parametrize("values", [[-0.41, 0.0], [0.0, 0.45]])
+def test_a_voltage_outside_the_span_is_refused(values):
+    with pytest.raises(ExtractionError, match="outside"):
+        extract.inside_span(np.array(values), -0.4, 0.4, "Rd")
 
 
 # AMPLIFIER INPUT CURVE

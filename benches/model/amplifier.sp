@@ -24,7 +24,7 @@ Vshaper_out shaper_out 0 dc {shaper_out} ac 0
 .csparam shaper_in_high = {shaper_in + 0.06}
 .csparam csa_low = {csa_out - 0.5}
 .csparam csa_high = {csa_out + 0.02}
-.csparam shaper_low = {shaper_out - 0.02}
+.csparam shaper_low = {baseline_low - 0.02}
 .csparam shaper_high = {min(shaper_out + 0.5, vdd)}
 
 .control

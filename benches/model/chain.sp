@@ -14,7 +14,7 @@ Nchain in hit vth trim0 trim1 trim2 trim3 trim4 trim5 iamp ifb ish idac vdd 0 ch
 .csparam level5 = {bit5 * vdd}
 
 .control
-save v(nchain#sh) v(nchain#out) i(vsense)
+save v(nchain#sh) v(nchain#out) i(vsense) v(nchain#x) v(nchain#s) v(nchain#lift)
 alter vtrim0 dc = $&level0
 alter vtrim1 dc = $&level1
 alter vtrim2 dc = $&level2
@@ -26,6 +26,6 @@ tran 0.5n 5u 0 2n
 let iin = i(vsense)
 set wr_singlescale
 set wr_vecnames
-wrdata chain_pulse.txt v(nchain#sh) v(nchain#out) iin
+wrdata chain_pulse.txt v(nchain#sh) v(nchain#out) iin v(nchain#x) v(nchain#s) v(nchain#lift)
 .endc
 .end

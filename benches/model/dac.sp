@@ -1,12 +1,13 @@
 * TRIM DAC AT THE CHANNEL'S OPERATING POINT
-* LIFT and SH are held at their levels, and the DAC's current into each is read at every code.
+* LIFT and SH are held at their levels, and the DAC's current into each and the conductance each
+* sees are read at every code.
 Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Xdac lift sh trim0 trim1 trim2 trim3 trim4 trim5 idac vdd 0 cedra_dac
 
 * PORTS
-Vlift lift 0 {lift_level}
-Vsh sh 0 {shaper_out}
+Vlift lift 0 dc {lift_level} ac 0
+Vsh sh 0 dc {shaper_out} ac 0
 Vtrim0 trim0 0 0
 Vtrim1 trim1 0 0
 Vtrim2 trim2 0 0
@@ -33,6 +34,21 @@ while code < 64
   op
   print vlift#branch vsh#branch
   destroy
+
+  * ADMITTANCE OF EACH PORT TO THE SUPPLIES
+  * The conductance is read at 100 kHz and the capacitance at 1 MHz, as for the network.
+  foreach port lift sh
+    alter @v{$port}[acmag] = 1
+    ac lin 1 100k 100k
+    let {$port}_conductance = -real(i(vlift)) - real(i(vsh))
+    print {$port}_conductance
+    destroy
+    ac lin 1 1meg 1meg
+    let {$port}_capacitance = (-imag(i(vlift)) - imag(i(vsh))) / (2 * pi * 1e6)
+    print {$port}_capacitance
+    destroy
+    alter @v{$port}[acmag] = 0
+  end
   setplot const
   let code = code + 1
 end

@@ -1,58 +1,67 @@
-* RD AND RI AT THE CHANNEL'S OPERATING POINT
-* X and then LIFT take steps of both signs from their levels, each back to the level before the next.
-* Rd's coupled half follows X only faster than its restore (tens of microseconds), so a DC sweep would
-* give the wrong curve, while steps of a pulse's length see the coupled gate and the filtered gate line
-* as a pulse does. Both sweeps run again with S and the swept side moved down together by the shift,
-* since S falls by tens of millivolts on a large pulse and the halves with fixed gates follow it.
+* RD AND RI STEPPED FROM THE CHANNEL'S OPERATING POINT
+* X and then LIFT take one step a transient, each from the operating point, with S held. A step that
+* came back from an earlier one would meet Rd's coupled gate pulled away through Mrestore. The shifted
+* runs move S, X and LIFT together by the shift at the step's edge, as a pulse moves S, so the coupled
+* gate and the gate line see the shift as fast as in a pulse. The step sizes and shifts come in pairs
+* from steps.inc, which the model bench writes.
 Vdd vdd 0 {vdd}
 .include benches/bias.inc
-.include steps.inc
 Xbias iamp ifb ish bn bs bnd bp bc bleed lvl vdd 0 cedra_bias
 Xnet out x s sh lift lvl bs ifb vdd 0 cedra_shnet
 Xdac lift sh 0 0 0 0 0 vdd idac vdd 0 cedra_dac
 
+* STEP AND COMMON SHIFT
+Vstep step 0 pulse(0 0 {delay} {edge} {edge} 1 2)
+Vcommon common 0 pulse(0 0 {delay} {edge} {edge} 1 2)
+
 * PORTS
 Vout out 0 {csa_out}
-Vs s 0 {shaper_in}
 Vsh sh 0 {shaper_out}
+Vs_level s_level 0 {shaper_in}
+Es s_driven s_level common 0 1
+Vs s s_driven 0
 Vx_level x_level 0 {x_level}
-Ex x x_level steps 0 1
+Ex_common x_common x_level common 0 1
+Ex x x_common step 0 1
 Vlift_level lift_level 0 {lift_level}
-Elift lift lift_level steps 0 0
-.csparam duration = {duration}
-.csparam s_shifted = {shaper_in + shift}
-.csparam x_shifted = {x_level + shift}
-.csparam lift_shifted = {lift_level + shift}
+Elift_common lift_common lift_level common 0 1
+Elift lift lift_common step 0 0
+.include steps.inc
+.csparam delay = {delay}
+.csparam edge = {edge}
+.csparam length = {length}
+.csparam before = {delay - edge}
 
 .control
 set wr_singlescale
 set wr_vecnames
+save v(x) v(s) v(lift) i(vs) i(ex) i(elift) v(xnet.xgate) v(xnet.shgate)
 
-* RD
-tran 5n $&duration 0 5n
-wrdata resistor_rd.txt v(steps) i(vs) i(vsh)
+* GATES AT REST
+op
+print v(xnet.xgate) v(xnet.shgate)
 destroy
 
-* RI
-alter @ex[gain] = 0
-alter @elift[gain] = 1
-tran 5n $&duration 0 5n
-wrdata resistor_ri.txt v(steps) i(vs) i(vsh)
-destroy
+foreach name rd ri
+  let index = 0
+  while index < length(sizes)
+    let size = sizes[index]
+    let shift = shifts[index]
+    alter @vstep[pulse] = [ 0 $&size $&delay $&edge $&edge 1 2 ]
+    alter @vcommon[pulse] = [ 0 $&shift $&delay $&edge $&edge 1 2 ]
+    tran 0.5n $&length 0 1n
+    echo step $name $&index size $&size shift $&shift
+    meas tran xgate_before find v(xnet.xgate) at=$&before
+    meas tran shgate_before find v(xnet.shgate) at=$&before
+    wrdata resistor_{$name}_{$&index}.txt v(x) v(s) v(lift) i(vs) i(ex) i(elift) v(xnet.xgate) v(xnet.shgate)
+    destroy
+    setplot const
+    let index = index + 1
+  end
 
-* RI WITH S SHIFTED
-alter vs dc = $&s_shifted
-alter vx_level dc = $&x_shifted
-alter vlift_level dc = $&lift_shifted
-tran 5n $&duration 0 5n
-wrdata resistor_ri_shifted.txt v(steps) i(vs) i(vsh)
-destroy
-
-* RD WITH S SHIFTED
-alter @ex[gain] = 1
-alter @elift[gain] = 0
-tran 5n $&duration 0 5n
-wrdata resistor_rd_shifted.txt v(steps) i(vs) i(vsh)
-destroy
+  * RI NEXT
+  alter @ex[gain] = 0
+  alter @elift[gain] = 1
+end
 .endc
 .end

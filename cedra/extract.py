@@ -164,23 +164,27 @@ def input_curve(sweep, current, level):
     return gm, sink, scale, error
 
 
-def output_curve(sweep, current, level, conductance, order=POLYNOMIAL_ORDER):
-    # Output current against output voltage about the operating level, with the input held. The DC
-    # curve is scaled to the small-signal conductance at the pulse's frequencies, which the bias
-    # lines' filters set apart from the DC figure.
-    sweep = _increasing(sweep)
-    current = np.asarray(current, dtype=float)
-    _finite(current)
-    if not sweep[0] < level < sweep[-1]:
-        raise ExtractionError(f"the output sweep from {sweep[0]:.4g} to {sweep[-1]:.4g} V misses the level {level:.4g} V")
-    if not conductance > 0:
-        raise ExtractionError(f"the output conductance is {conductance:.4g} S, not positive")
-    offset = sweep - level
-    away = np.abs(offset) > SMALL_STEP
-    # The pulse moves each output one way, so the sweep reaches only a little past the level
-    coefficients, error = polynomial(offset[away], current[away] - np.interp(level, sweep, current), order, each_sign=1)
-    scale = conductance / coefficients[0]
-    return tuple(value * scale for value in coefficients), error
+def conductance_curve(levels, conductances, level, order=POLYNOMIAL_ORDER):
+    # Output conductance at the pulse's frequencies along the output's swing, each point from an AC
+    # run at that level with the bias lines' filters in place as in a pulse. The current about the
+    # operating level is then sum of g_k u^k, whose slope k g_k u^(k-1) is fitted to the points.
+    levels = _increasing(levels)
+    conductances = np.asarray(conductances, dtype=float)
+    _finite(conductances)
+    if conductances.shape != levels.shape:
+        raise ExtractionError("levels and conductances differ in shape")
+    if not levels[0] < level < levels[-1]:
+        raise ExtractionError(f"the levels from {levels[0]:.4g} to {levels[-1]:.4g} V miss the operating level {level:.4g} V")
+    if levels.size < 2 * order:
+        raise ExtractionError(f"{levels.size} levels for {order} coefficients, at least {2 * order} needed")
+    if np.any(conductances <= 0):
+        raise ExtractionError("an output conductance is not positive")
+    offset = levels - level
+    design = np.column_stack([power * offset ** (power - 1) for power in range(1, order + 1)])
+    weight = 1 / conductances
+    coefficients, *_ = np.linalg.lstsq(design * weight[:, None], conductances * weight, rcond=None)
+    error = float(np.max(np.abs(design @ coefficients / conductances - 1)))
+    return tuple(float(value) for value in coefficients), error
 
 
 def line_delay(frequency, current, conductance):

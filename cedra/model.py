@@ -20,6 +20,10 @@ NGSPICE = "ngspice"
 CHARGE_FC = 50.0
 SMALL_FC = 1.0
 LARGE_FC = 80.0
+CHARGE_START = 0.2e-6
+# The return is read 3 us after the charge, and the peak within 0.4 us
+RETURN_RECORD = 3.2e-6
+PEAK_RECORD = 1.2e-6
 MID_CODE = 32
 # The rows name no code, so the model and the discriminator are judged at both ends of the range too
 CODES = (0, MID_CODE, 63)
@@ -128,7 +132,7 @@ def operating_point(runner):
 
 def amplifiers(runner, levels, baselines):
     # The shaper's output curve reaches from code 0's baseline to code 63's and beyond, as a pulse drives it
-    runner.run("amplifier", FIXTURES / "amplifier.sp", {**levels, "baseline_low": min(baselines.values())})
+    log = runner.run("amplifier", FIXTURES / "amplifier.sp", {**levels, "baseline_low": min(baselines.values())})
     responses = {}
     for port in ("csa_in", "csa_out", "shaper_in", "shaper_out"):
         table = runner.table(f"amplifier_{port}.txt", "frequency", 9)
@@ -142,8 +146,10 @@ def amplifiers(runner, levels, baselines):
     for name, amplifier in (("csa", csa), ("shaper", shaper)):
         table = runner.table(f"amplifier_input_{name}.txt", "v-sweep", 2)
         transfer = extract.input_curve(table.column(0), table.column(1), levels[f"{name}_in"])
-        table = runner.table(f"amplifier_sweep_{name}.txt", "v-sweep", 2)
-        output = extract.output_curve(table.column(0), table.column(1), levels[f"{name}_out"], amplifier.gout)
+        points = np.array(series(log, f"output_point_{name}"))
+        if points.size % 2 or points.size < 2 * extract.POLYNOMIAL_ORDER:
+            raise ModelError(f"the amplifier run printed {points.size} values of output_point_{name}")
+        output = extract.conductance_curve(points[0::2], points[1::2], levels[f"{name}_out"])
         curves[name] = (transfer, output)
     return csa, shaper, curves
 
@@ -381,8 +387,9 @@ def parameters(levels, csa, shaper, outputs, passives, nodes, curves, mf, loads,
 
 # CHANNEL AND MODEL AFTER ONE CHARGE
 
-def pulses(runner, code, charge, curves):
-    settings = {"charge": charge * 1e-15, **{f"bit{bit}": code >> bit & 1 for bit in range(extract.BITS)}}
+def pulses(runner, code, charge, curves, with_return=False):
+    length = CHARGE_START + (RETURN_RECORD if with_return else PEAK_RECORD)
+    settings = {"charge": charge * 1e-15, "start": CHARGE_START, "length": length, **{f"bit{bit}": code >> bit & 1 for bit in range(extract.BITS)}}
     suffix = "" if charge == CHARGE_FC else f"_{charge:g}fc"
     runner.run(f"channel_code{code}{suffix}", FIXTURES / "channel.sp", settings)
     channel = runner.table("channel_pulse.txt", "time", 4)
@@ -396,20 +403,21 @@ def pulses(runner, code, charge, curves):
     return channel, chain
 
 
-def compare(channel, chain):
+def compare(channel, chain, with_return=False):
     figures = {}
     records = {}
     for name, table in (("channel", channel), ("model", chain)):
         time, shaper, csa, current = (table.column(index) for index in range(4))
         with measure.labelled(name):
-            pulse = measure.pulse(time, shaper, current)
+            pulse = measure.pulse(time, shaper, current, with_return)
             charge = measure.charge_fc(time, current)
             baseline = float(np.mean(csa[(time > pulse.start - measure.BASELINE_WINDOW) & (time < pulse.start)]))
             steps = [baseline - float(np.interp(pulse.start + moment, time, csa)) for moment in CSA_MOMENTS]
         records[name] = (pulse, charge, steps)
         figures[f"{name}_peak_mv"] = pulse.peak_mv
         figures[f"{name}_peaking_ns"] = pulse.peaking_ns
-        figures[f"{name}_return_pct"] = pulse.return_pct
+        if with_return:
+            figures[f"{name}_return_pct"] = pulse.return_pct
         figures[f"{name}_baseline_v"] = pulse.baseline
     channel_pulse, channel_charge, channel_steps = records["channel"]
     model_pulse, model_charge, model_steps = records["model"]
@@ -456,7 +464,7 @@ def run(osdi):
     figures = []
     details = {}
     for code in CODES:
-        compared = compare(*pulses(runner, code, CHARGE_FC, curves))
+        compared = compare(*pulses(runner, code, CHARGE_FC, curves, code == MID_CODE), code == MID_CODE)
         hysteresis = discriminators[code].hysteresis * 1e3
         for name, value in (("peak_error_pct", compared["peak_error_pct"]), ("model_gain_mv_fc", compared["model_gain_mv_fc"]), ("hysteresis_mv", hysteresis)):
             figures += [(name, value), (f"{name}_code{code}", value)]

@@ -302,21 +302,38 @@ def test_input_curve_without_a_bound_fails():
 
 # AMPLIFIER OUTPUT CURVE
 
-def test_output_curve_scales_the_dc_curve_to_the_small_signal_conductance():
-    # A cascode near its rail: the conductance falls as the output moves away from it
-    sweep = np.arange(0.7, 1.2201, 0.005)
-    offset = sweep - 1.2
-    current = 2e-6 * offset + 1e-6 * offset ** 2 + 3e-5
-    found, error = extract.output_curve(sweep, current, 1.2, 2.5e-6)
-    assert found[0] == pytest.approx(2.5e-6, rel=1e-6)
-    assert found[1] == pytest.approx(1.25e-6, rel=1e-4)
-    assert error < 1e-6
+def test_conductance_curve_gives_back_the_current_polynomial():
+    # A cascode near its rail: the conductance rises as the output nears it
+    coefficients = (0.8e-6, 0.7e-6, 6e-6, -5e-5, 1e-4)
+    levels = np.arange(0.76, 1.34, 0.01)
+    offset = levels - 0.84
+    slope = sum((power + 1) * value * offset ** power for power, value in enumerate(coefficients))
+    found, error = extract.conductance_curve(levels, slope, 0.84)
+    assert found == pytest.approx(coefficients, rel=1e-6)
+    assert error < 1e-9
 
 
-def test_output_curve_needs_the_level_inside_the_sweep():
-    sweep = np.arange(0.7, 1.1, 0.005)
-    with pytest.raises(ExtractionError, match="misses the level"):
-        extract.output_curve(sweep, 1e-6 * (sweep - 1.2), 1.2, 1e-6)
+def test_conductance_curve_follows_unequal_ends_in_both_orders():
+    levels = np.linspace(0.70, 1.00, 31)
+    rising = 1e-6 + 2e-6 * (levels - 0.85)
+    found, _ = extract.conductance_curve(levels, rising, 0.85)
+    assert found[0] == pytest.approx(1e-6, rel=1e-9) and found[1] == pytest.approx(1e-6, rel=1e-6)
+    found, _ = extract.conductance_curve(levels, rising[::-1], 0.85)
+    assert found[0] == pytest.approx(1e-6, rel=1e-9) and found[1] == pytest.approx(-1e-6, rel=1e-6)
+
+
+def test_conductance_curve_needs_the_level_inside_the_levels():
+    levels = np.arange(0.7, 1.1, 0.01)
+    with pytest.raises(ExtractionError, match="miss the operating level"):
+        extract.conductance_curve(levels, np.full(levels.size, 1e-6), 1.2)
+
+
+def test_conductance_curve_refuses_a_negative_conductance():
+    levels = np.arange(0.7, 1.1, 0.01)
+    conductances = np.full(levels.size, 1e-6)
+    conductances[5] = -1e-7
+    with pytest.raises(ExtractionError, match="not positive"):
+        extract.conductance_curve(levels, conductances, 0.9)
 
 
 # BOUNDED FEEDBACK

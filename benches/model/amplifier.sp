@@ -1,7 +1,8 @@
 * AMPLIFIERS AT THE CHANNEL'S OPERATING POINT
-* Both share one bias cell as in the channel, and each run drives one port alone. The inputs and then
-* the outputs are swept over the pulse's swing with the other port held, since the input device's
-* current is exponential in tens of millivolts and a cascode near its rail gains with the swing.
+* Both share one bias cell as in the channel, and each run drives one port alone. The inputs are swept
+* over the pulse's swing with the output held, since the input device's current is exponential in tens
+* of millivolts, and the output conductance is read along the output's swing, since a cascode near its
+* rail gains with the swing.
 Vdd vdd 0 {vdd}
 .include benches/bias.inc
 Xbias iamp ifb ish bn bs bnd bp bc bleed lvl vdd 0 cedra_bias
@@ -22,10 +23,10 @@ Vshaper_out shaper_out 0 dc {shaper_out} ac 0
 .csparam csa_in_high = {csa_in + 0.06}
 .csparam shaper_in_low = {shaper_in - 0.06}
 .csparam shaper_in_high = {shaper_in + 0.06}
-.csparam csa_low = {csa_out - 0.5}
-.csparam csa_high = {csa_out + 0.02}
-.csparam shaper_low = {baseline_low - 0.02}
-.csparam shaper_high = {min(shaper_out + 0.5, vdd)}
+.csparam low_csa = {csa_out - 0.3}
+.csparam high_csa = {csa_out + 0.02}
+.csparam low_shaper = {baseline_low - 0.02}
+.csparam high_shaper = {shaper_out + 0.3}
 
 .control
 set wr_singlescale
@@ -52,13 +53,26 @@ let current = -i(vshaper_out)
 wrdata amplifier_input_shaper.txt current
 destroy
 
-* OUTPUT SWEEPS
-dc vcsa_out $&csa_low $&csa_high 5m
-let current = -i(vcsa_out)
-wrdata amplifier_sweep_csa.txt current
+* OUTPUT CONDUCTANCE ALONG THE SWING
+* Each level gets its own operating point and an AC run at 100 kHz, where the bias lines' filters
+* hold as in a pulse. A point prints as its level and then its conductance.
 destroy
-dc vshaper_out $&shaper_low $&shaper_high 5m
-let current = -i(vshaper_out)
-wrdata amplifier_sweep_shaper.txt current
+setplot const
+foreach amplifier csa shaper
+  alter @v{$amplifier}_out[acmag] = 1
+  let level = low_$amplifier
+  while level < high_$amplifier
+    alter v{$amplifier}_out dc = $&level
+    ac lin 1 100k 100k
+    let output_point_$amplifier = level
+    print output_point_$amplifier
+    let output_point_$amplifier = -real(i(v{$amplifier}_out))
+    print output_point_$amplifier
+    destroy
+    setplot const
+    let level = level + 0.01
+  end
+  alter @v{$amplifier}_out[acmag] = 0
+end
 .endc
 .end

@@ -6,6 +6,8 @@ Vdd vdd 0 {vdd}
 .include chain.inc
 Nchain in hit vth trim0 trim1 trim2 trim3 trim4 trim5 iamp ifb ish idac vdd 0 chain
 .csparam amplitude = {charge / 1n}
+.csparam start = {start}
+.csparam length = {length}
 .csparam level0 = {bit0 * vdd}
 .csparam level1 = {bit1 * vdd}
 .csparam level2 = {bit2 * vdd}
@@ -21,8 +23,8 @@ alter vtrim2 dc = $&level2
 alter vtrim3 dc = $&level3
 alter vtrim4 dc = $&level4
 alter vtrim5 dc = $&level5
-alter @idet[pulse] = [ 0 $&amplitude 1u 0.1n 0.1n 0.9n 1 ]
-tran 0.5n 5u 0 2n
+alter @idet[pulse] = [ 0 $&amplitude $&start 0.1n 0.1n 0.9n 1 ]
+tran 0.25n $&length 0 0.5n
 let iin = i(vsense)
 set wr_singlescale
 set wr_vecnames

@@ -21,6 +21,10 @@ CHARGE_FC = 50.0
 SMALL_FC = 1.0
 LARGE_FC = 80.0
 CHARGE_START = 0.2e-6
+# Largest time steps of the pulse runs. The MOS resistors' charge kink at zero drain-source voltage
+# makes a 1 fC peak depend on the step by up to 1.4 % at 2 ns and 0.2 % at 0.5 ns.
+SMALL_STEP = 0.25e-9
+LARGE_STEP = 0.5e-9
 # The return is read 3 us after the charge, and the peak within 0.4 us
 RETURN_RECORD = 3.2e-6
 PEAK_RECORD = 1.2e-6
@@ -389,7 +393,9 @@ def parameters(levels, csa, shaper, outputs, passives, nodes, curves, mf, loads,
 
 def pulses(runner, code, charge, curves, with_return=False):
     length = CHARGE_START + (RETURN_RECORD if with_return else PEAK_RECORD)
-    settings = {"charge": charge * 1e-15, "start": CHARGE_START, "length": length, **{f"bit{bit}": code >> bit & 1 for bit in range(extract.BITS)}}
+    step = SMALL_STEP if charge == SMALL_FC else LARGE_STEP
+    settings = {"charge": charge * 1e-15, "start": CHARGE_START, "length": length, "step": step,
+                **{f"bit{bit}": code >> bit & 1 for bit in range(extract.BITS)}}
     suffix = "" if charge == CHARGE_FC else f"_{charge:g}fc"
     runner.run(f"channel_code{code}{suffix}", FIXTURES / "channel.sp", settings)
     channel = runner.table("channel_pulse.txt", "time", 4)

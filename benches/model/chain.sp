@@ -8,6 +8,7 @@ Nchain in hit vth trim0 trim1 trim2 trim3 trim4 trim5 iamp ifb ish idac vdd 0 ch
 .csparam amplitude = {charge / 1n}
 .csparam start = {start}
 .csparam length = {length}
+.csparam step = {step}
 .csparam level0 = {bit0 * vdd}
 .csparam level1 = {bit1 * vdd}
 .csparam level2 = {bit2 * vdd}
@@ -24,7 +25,7 @@ alter vtrim3 dc = $&level3
 alter vtrim4 dc = $&level4
 alter vtrim5 dc = $&level5
 alter @idet[pulse] = [ 0 $&amplitude $&start 0.1n 0.1n 0.9n 1 ]
-tran 0.25n $&length 0 0.5n
+tran 0.25n $&length 0 $&step
 let iin = i(vsense)
 set wr_singlescale
 set wr_vecnames

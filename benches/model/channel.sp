@@ -1,11 +1,12 @@
 * TRANSISTOR CHANNEL AFTER ONE CHARGE
-* The trim code comes as six bits. The step is held to 0.5 ns, since with 2 ns steps the MOS resistors'
-* charge kink at zero drain-source voltage moved the 1 fC peak by up to 1.4 %.
+* The trim code comes as six bits. The model bench bounds the time step, since with 2 ns steps the MOS
+* resistors' charge kink at zero drain-source voltage moved the 1 fC peak by up to 1.4 %.
 Vdd vdd 0 {vdd}
 .include benches/channel.inc
 .csparam amplitude = {charge / 1n}
 .csparam start = {start}
 .csparam length = {length}
+.csparam step = {step}
 .csparam level0 = {bit0 * vdd}
 .csparam level1 = {bit1 * vdd}
 .csparam level2 = {bit2 * vdd}
@@ -22,7 +23,7 @@ alter vtrim3 dc = $&level3
 alter vtrim4 dc = $&level4
 alter vtrim5 dc = $&level5
 alter @idet[pulse] = [ 0 $&amplitude $&start 0.1n 0.1n 0.9n 1 ]
-tran 0.25n $&length 0 0.5n
+tran 0.25n $&length 0 $&step
 let iin = i(vsense)
 set wr_singlescale
 set wr_vecnames

@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup channel test signoff layout layout-png dcop noise-table crossings startup-runs model clean
+.PHONY: setup channel test signoff layout layout-png dcop noise-table crossings startup-runs model swap-runs clean
 
 # SETUP
 setup:
@@ -50,6 +50,11 @@ crossings: setup layout model
 # START-UP UNDER MISMATCH AND LEAKAGE
 startup-runs: setup layout model
 	$(PYTHON) scripts/startup_runs.py doc/startup.md
+
+# MODEL ELEMENTS IN THE TRANSISTOR CHANNEL
+swap-runs: setup layout model
+	$(PYTHON) scripts/swap_run.py --corner tt
+	$(PYTHON) scripts/swap_run.py --corner ff_rchigh
 
 # CHANNEL MODEL
 model: setup

@@ -375,8 +375,8 @@ The drawn and extracted channel was reviewed by simulation on a clean clone, and
    * - F20
      - A cascade of ideal blocks cannot agree within 3 % without the channel's own pulse, since the CSA's closed-loop output resistance sits in series with Rd.
      - Breaks model_agreement, or tempts a fit
-     - model/cedra_chain.va holds the chain as nodes and elements, with every parameter from block runs at the corner: the amplifiers' AC run and DC sweeps, stepped sweeps of Rd and Ri, DC sweeps of Mf and Mz, the DAC at every code, the discriminator's trips and delay, the network's AC run and the netlist's capacitors.
-     - Rows model_agreement and model_gain. The model bench prints the model's CSA output against the channel's at 50, 250 and 1000 ns. tests/test_model_source.py holds the analytic CR-RC peak. model_agreement is met at ss and ss_rclow and open at the other three corners (item cedra:spec:model_agreement).
+     - model/cedra_chain.va holds the chain as nodes and elements, with every parameter from block runs at the corner: the amplifiers' AC run and DC sweeps, single steps of Rd and Ri from rest, DC sweeps of Mf and Mz, the DAC at every code, the discriminator's trips and delay, the network's AC run and the netlist's capacitors.
+     - Rows model_agreement and model_gain. The model bench prints the model's CSA output against the channel's at 50, 250 and 1000 ns. tests/test_model_source.py holds the analytic CR-RC peak. model_agreement is met at the five corners and three codes since the repairs of F25 and F26.
    * - F21
      - Ci's unit lines pasted twice repeat the instance names, and ngspice stops, so the fault errors instead of missing a row.
      - Breaks the fault
@@ -397,3 +397,63 @@ The drawn and extracted channel was reviewed by simulation on a clean clone, and
      - Degrades the return under mismatch
      - None yet. Mf, Mr and Mz are to be sized for margin, weighing input capacitance and feedback noise.
      - Row baseline_return_mismatch (20 samples at tt) and item review-mf-mismatch in signoff/pending.
+
+Review of the model
+-------------------
+
+The structural model and its bench were reviewed by simulation on the extracted core at tt, code 32, 50 fC, where the model then peaked 3.4 % low and 20 ns late. One reader put the model's elements one at a time into the transistor channel in place of their devices, and another stepped Rd and Ri from rest, one step a transient. A third reader, with no part in the plan, read the repair against the model and its bench (rows F30 to F33).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - F25
+     - The model's Rd and Ri carried the channel's current within 1.7 % but none of the PMOS halves' gate-channel charge, which moves with their overdrive. With the model's Ri in place of its halves the channel's 50 fC peak fell by 2.7 %.
+     - Breaks model_agreement at tt, ff and ff_rchigh
+     - Each end of Rd and Ri carries a charge polynomial of the voltage across, from the square term up, read from single steps from rest (each port's current less its resistive part, integrated, less the capacitance the model already holds) on the side the pulse drives. The level term comes from S, X and LIFT shifted together at the step's edge, at -10 and -30 mV.
+     - model_agreement at five corners and three codes. tests/test_extract.py gives the reader a resistor with a known nonlinear capacitor at each end and gets both charges back. The swap runs at tt and ff_rchigh are in doc/notes.md (Channel model).
+   * - F26
+     - The resistor bench stepped each size up and back in one transient, and a step above +0.1 V pulled Rd's coupled gate away through Mrestore, so Rd's curve read 1.54 of rest at -0.3 V where a single step gives 1.03.
+     - Breaks the model above 50 fC
+     - benches/model/resistors.sp takes one step a transient from the operating point, to 0.4 V each way, and prints both gates before each step. The reader refuses a step taken more than 2 mV from rest.
+     - tests/test_extract.py feeds the reader a gate displaced by 3 mV either way. Rd's and Ri's curves at tt, old and new, are in doc/notes.md (Channel model).
+   * - F27
+     - The halves do not rest alike. Ri's follower-side half rests at 127 mV of overdrive against 213 mV for the fixed halves, so Ri's conductance rises to 1.45 of rest at +0.25 V.
+     - Degrades INL margin and the large-signal shape
+     - None yet. The width ratio against body effect, the follower-side overdrive and the gate area are margin work for after the specification stands.
+     - Open, item review-resistor-halves in signoff/pending.
+   * - F28
+     - Each +0.1 V excursion of X lasting 0.6 us lowers Rd's coupled gate by about 5 mV, so a train of large pulses slowly moves Rd. No bench sends more than two pulses.
+     - Degrades the shaping at high rate
+     - None yet. A train of 80 fC charges at the repeat bench's rate is to be recorded at tt and ss_rclow, and the datasheet is to state the rate at which the shaping holds.
+     - Open, item review-pulse-train in signoff/pending.
+   * - F29
+     - The model bench and the Ci fault that reruns it take a growing share of CI.
+     - Degrades CI's time
+     - The model bench stays one command a corner with every code in it, and its pulse records are cut to what each figure reads.
+     - The README records CI's time of the last clean-clone run, under 45 minutes.
+   * - F30
+     - Only 50 fC was compared, while the new terms are nonlinear and the records of the datasheet run from 1 to 80 fC.
+     - Breaks the linearity record
+     - Steps reach 0.4 V, the level is read at two shifts, the charge polynomials start at the square term, and the bench refuses a run in which the model's Rd or Ri leaves the span of its steps.
+     - Own rows model_agreement_1fc and model_agreement_80fc. tests/test_extract.py holds the span refusal.
+   * - F31
+     - Every block run sat at mid code, so the model's gain was flat over the codes while the channel's rose about 1 %, and the chip-trim record changes the code inside one session.
+     - Breaks the trim record
+     - One parameter set for all codes. The DAC run reads the conductance and capacitance of LIFT and SH at every code, the model takes them a bit, and the amplifiers' output conductance is read by AC runs along the swing from code 0's baseline upward.
+     - Own row model_code_gain_change, the gain change from code 0 to 63 at 1 fC within 0.3 points of the channel's.
+   * - F32
+     - A single figure at 50 fC has twice passed by errors that cancel.
+     - Weakens model_agreement as a check
+     - scripts/swap_run.py (make swap-runs) puts the model's Rd, Ri, CSA amplifier and shaper amplifier one at a time into the transistor channel and prints the change of the 50 fC peak and peaking time, with each resistor also without its charge terms.
+     - The recorded swap runs at tt and ff_rchigh in doc/notes.md. No row judges them.
+   * - F33
+     - A later resizing of Rd and Ri would change every curve and charge the model fits after the datasheet's records are made.
+     - Degrades the records' life
+     - The records are make targets, so they run again after any resizing.
+     - The make targets of the records.

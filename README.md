@@ -20,20 +20,20 @@ The same chain is held as nodes and elements in one Verilog-A file, model/cedra_
 ```
  IN --+-- CSA: transconductance with the sink's bound, output conductance curve,   --> CSA_OUT
       |        input capacitance, second pole; Cf and Mf's bounded current
- CSA_OUT --||(Cd)--+ X --[Rd: polynomial, S-level term, channel delay]--+ S
+ CSA_OUT --||(Cd)--+ X --[Rd: polynomial, S-level terms, channel delay, charge at each end]--+ S
                    +--[N copies of Mf's current]                        |
  S --[ shaper amplifier, as the CSA's ]--+ SH --[ tanh, offset, hysteresis state, first-order delay ]-- HIT
- LIFT --[Ri: polynomial, S-level term]-- S,  LIFT --[Rlift]-- SH,  DAC: code-0 current and one weight a bit into LIFT and SH
+ LIFT --[Ri: polynomial, S-level terms, charge at each end]-- S,  LIFT --[Rlift]-- SH,  DAC: code-0 current, conductance and capacitance, and one weight of each a bit, at LIFT and SH
 ```
 
 | Block run (benches/model) | Parameters |
 |---|---|
 | operating.sp, the channel at its operating point | every level the others hold |
-| amplifier.sp, AC run and DC sweeps of each amplifier | gm, bound and exponential scale, output conductance curve, input and output capacitance, second pole |
+| amplifier.sp, AC run, input sweep and AC runs along the output's swing of each amplifier | gm, bound and exponential scale, output conductance curve, input and output capacitance, second pole |
 | network.sp, AC run of the shaper network with the DAC and the discriminator | node loads, capacitance across Rd and Ri, Rd's channel delay, LIFT's conductance |
-| resistors.sp, steps of X and of LIFT, then again with S 20 mV lower | Rd and Ri polynomials and their S-level terms |
+| resistors.sp, steps of X and of LIFT from rest to 0.4 V each way, one a transient, and steps with S, X and LIFT shifted together by -10 and -30 mV at the edge | Rd and Ri polynomials, their S-level terms and the charge at each end |
 | feedback.sp, DC sweeps and AC run of cedra_fb | Mf's bound and slope, the copies' ratio, the feedback cell's node loads |
-| dac.sp, every code | code-0 current and bit weights into LIFT and SH |
+| dac.sp, every code | code-0 current, conductance and capacitance at LIFT and SH, and the weight of each a bit |
 | discriminator.sp, at the channel's baseline | offset, slope, hysteresis, delay |
 | the netlist, with one of each unit simulated | Cf, Cd, Ci, Cl, Rlift, Rn |
 
@@ -59,16 +59,19 @@ From `signoff run signoff/cedra.toml` on 2026-12-24 on a clean clone (the CI run
 | DAC span down / up (mV) | extracted core | at least 32 | 53.0 / 51.6 | 39.7 / 38.7 | 49.5 / 48.4 | 45.9 / 44.7 | 59.4 / 58.4 |
 | Smallest DAC step (LSB) | extracted core | at least 0 | 0.82 | 0.82 | 0.70 | 0.87 | 0.58 |
 | Power at 1.8 V (uW) | extracted core | at most 250 |  |  | 243.6 |  |  |
-| Model against transistors, 50 fC peak (%) | model and extracted core | at most 3 | 1.17 / 1.27 / 1.36 | 1.89 / 1.96 / 2.02 | 2.80 / 3.39 / 4.51 (missed) | 3.56 / 4.23 / 4.88 (missed) | 1.93 / 3.27 / 3.90 (missed) |
-| Model gain at 50 fC (mV/fC), our own row | model | 2.55 to 3.45 | 2.689 / 2.688 / 2.688 | 3.265 / 3.264 / 3.264 | 2.913 / 2.912 / 2.911 | 3.158 / 3.157 / 3.156 | 2.598 / 2.597 / 2.596 |
+| Model against transistors, 50 fC peak (%) | model and extracted core | at most 3 | 1.10 / 1.06 / 1.13 | 1.04 / 1.07 / 1.15 | 0.42 / 0.04 / 0.10 | 0.78 / 0.69 / 0.71 | 0.24 / 0.46 / 0.25 |
+| Model against transistors, 1 fC peak at code 32 (%), our own row | model and extracted core | at most 3 | 0.14 | 0.13 | 0.27 | 0.14 | 0.18 |
+| Model against transistors, 80 fC peak at code 32 (%), our own row | model and extracted core | at most 3 | 1.40 | 0.92 | 0.65 | 2.23 | 1.41 |
+| Model's gain change from code 0 to 63 at 1 fC against the channel's (points), our own row | model and extracted core | at most 0.3 | 0.03 | 0.01 | 0.13 | 0.13 | 0.03 |
+| Model gain at 50 fC (mV/fC), our own row | model | 2.55 to 3.45 | 2.745 to 2.752 | 3.354 to 3.362 | 3.004 to 3.045 | 3.254 to 3.298 | 2.667 to 2.710 |
 | Discriminator hysteresis at the code's baseline (mV), our own row | block run of cedra_disc | 0.2 to 1.5 | 0.719 / 0.696 / 0.687 | 0.692 / 0.682 / 0.673 | 0.762 / 0.758 / 0.754 | 0.837 / 0.834 / 0.830 | 0.863 / 0.857 / 0.852 |
 | Second 80 fC peak 5 us later (% of the first), our own row | extracted core | 97 to 103 | 98.7 | 88.4 (missed) | 100.8 | 102.0 | 101.6 |
 | Saturation margin of Ri's output-side sink (V), our own row | extracted core | at least 0.05 | 0.140 / 0.140 / 0.140 | 0.139 / 0.139 / 0.139 | 0.562 / 0.562 / 0.561 | 1.029 / 1.029 / 1.029 | 0.673 / 0.673 / 0.673 |
 | Trim path's share of the output noise power (%), our own row | extracted core | at most 10 | 20.9 / 20.2 / 21.3 (missed) | 13.4 / 13.1 / 14.9 (missed) | 20.6 / 20.1 / 20.4 (missed) | 18.9 / 18.2 / 18.3 (missed) | 23.8 / 22.9 / 23.2 (missed) |
 
-The model's error grows with the code, since its block runs sit at mid code while the channel's gain rises by about 2 % from code 0 to 63. The model bench also prints, with no row and at mid code, the model's CSA output against the transistor CSA's after 50 fC. It is 0.2 to 1.9 % low at 50 ns and 0.7 to 1.2 % high at 250 and 1000 ns over the five corners, against our aim of 0.5 %. Its peaking time is 18 to 20 ns longer than the channel's at every corner (261 against 241 ns at tt), and its return after 3 us is 0.03 to 0.07 % against the channel's 0.06 to 0.09 %. In by-hand runs of the same decks at tt, the model agreed with the channel at 1 fC (3.033 against 3.034 mV/fC, with the same peaking time) and in small signal within 0.7 % up to 1.3 MHz. The four attempts behind the open row are in doc/notes.md (Channel model).
+The model rows come from `signoff sim signoff/cedra.toml model` at each corner on 2026-12-24, with the model as it stands. The model bench also prints, with no row and at mid code, the model's CSA output against the transistor CSA's after 50 fC. It is 0.1 to 0.9 % off at 50 ns and 0.3 to 1.2 % high at 250 and 1000 ns over the five corners, against our aim of 0.5 %. Its peaking time at 50 fC is within 2.5 ns of the channel's at every corner (243.1 against 241.6 ns at tt). The five attempts behind the model, the resistors' curves old and new, and the swap runs at tt and ff_rchigh (`make swap-runs`), which put each model element into the transistor channel alone, are in doc/notes.md (Channel model). In the swap runs Ri's charge moves the peak by 1.2 to 1.4 %, over our aim of 0.5 %.
 
-Over 20 mismatch samples at tt, the trimmed offset is at most 0.49 fC against 0.8 fC (0.01 to 2.9 fC before trim), the return 3 us after 80 fC is at most 0.45 % against 1 %, the smallest DAC step is 0.61 LSB, and the gain spread is 0.57 %, inside the 1 % stretch row. The worst ENC is 398 e, and the 300 e stretch row is met only at ss_rclow and codes 0 and 32. model_agreement is missed at tt, ff and ff_rchigh, our own row repeat_80fc at ss_rclow, and the trim path still makes 13 to 24 % of the output noise power against our own 10 %. The run ends in SIGNOFF OPEN, and signoff/pending lists every open item with its reason. The three planted faults are caught: trim bits 1 and 2 swapped by dac_monotonic, the shaper's source bias grounded by startup, and Ci's units pasted twice by model_gain, which reads Ci from the netlist. `make dcop` gives every device margin at the five corners, two more crossings and the three codes (doc/operating_point.md), on the schematic.
+Over 20 mismatch samples at tt, the trimmed offset is at most 0.49 fC against 0.8 fC (0.01 to 2.9 fC before trim), the return 3 us after 80 fC is at most 0.45 % against 1 %, the smallest DAC step is 0.61 LSB, and the gain spread is 0.57 %, inside the 1 % stretch row. The worst ENC is 398 e, and the 300 e stretch row is met only at ss_rclow and codes 0 and 32. Our own row repeat_80fc is missed at ss_rclow, and the trim path still makes 13 to 24 % of the output noise power against our own 10 %. The run ends in SIGNOFF OPEN, and signoff/pending lists every open item with its reason. The three planted faults are caught: trim bits 1 and 2 swapped by dac_monotonic, the shaper's source bias grounded by startup, and Ci's units pasted twice by model_gain, which reads Ci from the netlist. `make dcop` gives every device margin at the five corners, two more crossings and the three codes (doc/operating_point.md), on the schematic.
 
 `signoff run signoff/cedra_core.toml` in the same run passes DRC, LVS and extraction of both drawn cells (cedra_amp 1330 um2 with 217.7 fF of wiring, cedra_fb 2124 um2 with 123.8 fF), and its planted fault, the contact between Mf's gate and the gate line left out, is caught by lvs. Its one row, the CSA phase margin with 2 pF at the input, reads 96.0 to 102.7 degrees over the five corners, and it stays open in signoff/pending because signoff counts the undrawn blocks of its bench as schematics.
 
@@ -90,6 +93,7 @@ Longer runs are make targets whose results are committed, each with its generato
 |---|---|---|
 | `make dcop` | doc/operating_point.md | Operating point, device margins and headroom at codes 0, 32 and 63, at the five corners and two more crossings, on the schematic |
 | `make noise-table` | doc/noise.md | Share of the output noise power by block and by device at codes 0, 32 and 63, at tt and ff_rchigh, with the ENC, on the schematic |
+| `make swap-runs` | printed | Each model element in the transistor channel in place of its devices at tt and ff_rchigh, the change of the 50 fC peak and peaking time (scripts/swap_run.py) |
 | `make startup-runs` | doc/startup.md | 100 fA into Rd's coupled gate at tt and ss_rclow, and start-up over nine mismatch samples at ss_rclow |
 | `make crossings` | doc/crossings.md | Each block's shortest bench at the three crossings that the five corners leave out |
 | `make layout-png` | doc/layout.png | The drawn core rendered from the built GDS by KLayout's Python module (scripts/layout_png.py) |

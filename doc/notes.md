@@ -143,4 +143,48 @@ model/cedra_chain.va holds the chain as nodes and elements, and the model bench 
 
 - **Error grows with the code.** Judged at codes 0, 32 and 63, the error at tt reads 2.8, 3.4 and 4.5 % (signoff run of 2026-12-24). The channel's gain rises by about 2 % from code 0 to 63 as the shaper's output level moves, while every block run sits at mid code, so the model's gain stays within 0.1 %. Block runs at each code's levels would follow it.
 
-The last attempt is the model as it stands. It meets model_agreement at ss and ss_rclow and misses it at tt, ff and ff_rchigh, so the row stays in signoff/pending. What remains is large-signal: the channel's peaking time falls from 269 ns at 1 fC to 241 ns at 50 fC at tt, and the model's only to 261 ns, while each element we modelled carries the channel's current on the channel's own node voltages within 3 %.
+The fourth attempt met model_agreement at ss and ss_rclow only. What it lacked was charge, and the fifth attempt below adds it.
+
+| Attempt | Peak error at 50 fC | Where it fails |
+|---|---|---|
+| 5. Rd and Ri stepped from rest one step a transient, their level read at the step's edge at -10 and -30 mV, a charge polynomial at each end, the DAC sinks' conductance and capacitance a bit, the output conductance read by AC runs along the swing, and pulse runs at 0.5 ns steps (0.25 ns at 1 fC) | 0.04 to 1.15 % over five corners and codes 0, 32 and 63 (model bench by `signoff sim`, five corners, 2026-12-24) | Met. Aim of 1 % missed at ss and ss_rclow (1.04 to 1.15 %, model high). |
+
+The model as it stands gives these figures, each corner from `signoff sim signoff/cedra.toml model --corner C` on 2026-12-24 with the core extracted. The 1 and 80 fC rows and the peaking times are at code 32.
+
+| Corner | 50 fC, codes 0 / 32 / 63 (%) | 1 fC (%) | 80 fC (%) | Gain change 0 to 63 at 1 fC, channel / model (%) | Peaking at 50 fC, channel / model (ns) |
+|---|---|---|---|---|---|
+| ss | 1.10 / 1.06 / 1.13 | 0.14 | 1.40 | 0.23 / 0.27 | 251.6 / 253.6 |
+| ss_rclow | 1.04 / 1.07 / 1.15 | 0.13 | 0.92 | 0.26 / 0.25 | 195.1 / 197.6 |
+| tt | 0.42 / 0.04 / 0.10 | 0.27 | 0.65 | 1.01 / 1.14 | 241.6 / 243.1 |
+| ff | 0.78 / 0.69 / 0.71 | 0.14 | 2.23 | 1.03 / 1.16 | 243.6 / 243.6 |
+| ff_rchigh | 0.24 / 0.46 / 0.25 | 0.18 | 1.41 | 1.39 / 1.42 | 308.1 / 308.6 |
+
+- **Steps that came back.** The resistor bench stepped each size up and back in one transient. A step above +0.1 V pulled Rd's coupled gate down through Mrestore and held it, so every later step met another device. Each step is now its own transient from the operating point, and the reader refuses one taken with either gate more than 2 mV from rest. G/G0 at tt against the step across, from the old bench (build of the fourth attempt) and the new one:
+
+| Step (V) | -0.4 | -0.3 | -0.25 | -0.2 | -0.16 | -0.1 | -0.04 | +0.04 | +0.1 | +0.16 | +0.2 | +0.25 | +0.3 | +0.4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Rd, old |  | 1.542 | 1.319 | 1.158 | 1.067 | 0.995 | 0.986 | 1.046 | 1.133 | 1.248 | 1.341 | 1.473 | 1.633 |  |
+| Rd, new | 1.143 | 1.029 | 0.989 | 0.963 | 0.955 | 0.962 | 0.982 | 1.046 | 1.121 | 1.207 | 1.274 | 1.370 | 1.475 | 1.701 |
+| Ri, old |  | 1.042 | 0.989 | 0.956 | 0.945 | 0.951 | 0.975 | 1.057 | 1.153 | 1.261 | 1.343 | 1.455 | 1.574 |  |
+| Ri, new | 1.185 | 1.039 | 0.987 | 0.954 | 0.943 | 0.950 | 0.975 | 1.057 | 1.153 | 1.261 | 1.342 | 1.453 | 1.571 | 1.822 |
+
+- **The level as a pulse moves it.** A shifted operating point lets Rd's coupled gate follow the replica. With S, X and LIFT shifted together at the step's edge, Rd reads 3.74 and 3.66 /V at tt at -10 and -30 mV, and Ri 4.09 and 4.01 /V. The model takes a square term from the two.
+- **Charge at each end.** Each end's current in a step, less its resistive part and the capacitance that the model already holds, integrates to a charge that we fit from the square term up on the side the pulse drives (X below S, LIFT above S). Without it Ri's swap into the channel moved the peak by -2.7 % and Rd's the peaking time by 11.5 ns at tt.
+- **A false operating point.** With the fitted polynomials used far outside their steps, ngspice found an operating point of the model with SH at -12 mV and S at 1.59 V. The resistor current now carries on with its end slope beyond the span of its steps, and the level term is held within 0.1 V.
+- **Gain over the codes.** The channel's 1 fC gain rises about 1 % from code 0 to 63 at tt and the model's rose 0.2 %. A set bit moves a sink's drain from SH onto LIFT, and its capacitance (up to 45 fF a bit) loads Ri's return at the pulse's frequencies. The DAC run now reads each port's conductance at 100 kHz and capacitance at 1 MHz at every code, and the model takes both a bit.
+- **Output conductance along the swing.** The DC curve of the shaper's output missed its AC conductance at code 0 by 11 % at ff_rchigh, since the bias lines' filters hold in a pulse but not in a DC sweep. Each level now gets its own AC run. Up to 0.5 V above mid code the conductance rises twentyfold in the cascode's triode edge, which no polynomial follows, so the runs stop 0.3 V above it, past what 80 fC drives.
+- **The time step of the reference.** With 2 ns steps, the 1 fC peak of the transistor channel at ff_rchigh read 2.6265 mV at code 0 and 2.6734 mV at code 32, and with 0.5 ns steps 2.6265 and 2.6373 mV. The MOS resistors and the bias filters sit at zero drain-source voltage, where the kit's charge model kinks. A large step across the kink costs charge, so the gain change from code 0 to 63 read 2.7 % against 1.4 % with 0.25 ns steps. The pulse runs of the model bench are held to 0.5 ns steps, and to 0.25 ns at 1 fC. For the same reason the CSA's AC gain at ff_rchigh flips by 0.6 % between runs whose operating points differ by microvolts.
+
+The swap runs (`make swap-runs`, scripts/swap_run.py, on the model bench runs above) put each model element into the transistor channel in place of its devices at 50 fC and code 32. The resistors' rows without their charge terms are the model before the charge was added.
+
+| Element | tt peak (%) | tt peaking (ns) | ff_rchigh peak (%) | ff_rchigh peaking (ns) |
+|---|---|---|---|---|
+| Rd | -0.13 | +0.0 | -0.16 | +1.0 |
+| Ri | +1.21 | +3.0 | +1.42 | +3.0 |
+| CSA amplifier | -0.46 | +0.5 | -0.64 | +1.0 |
+| Shaper amplifier | -0.42 | +0.5 | -0.41 | +0.5 |
+| Rd and Ri | +0.40 | +2.0 | +0.65 | +3.0 |
+| Rd without its charge terms | -0.47 | +11.5 | -0.20 | +10.5 |
+| Ri without its charge terms | -2.68 | +9.0 | -1.86 | +9.0 |
+
+Every peaking time holds our aim of 5 ns. Ri misses the aim of 0.5 % in peak at both corners and the CSA amplifier at ff_rchigh. Ri's charge overshoots by 1.2 to 1.4 %, and Ri's LIFT-side charge includes the follower's slewing, which the step runs see with LIFT held by a source. So the whole model's error of 0.04 % at tt still leans on Ri's excess against the amplifiers' deficit. No row judges the swaps, and Ri's charge is the first place to work on for the aim.

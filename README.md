@@ -1,6 +1,6 @@
 # CEDRA
 
-CEDRA is a SKY130 hard macro for one readout channel of a silicon strip tracker. A charge-sensitive amplifier (CSA) integrates the charge of a strip of up to 2 pF, a first-order CR-RC shaper turns its step into a pulse that peaks about 270 ns after a 1 fC charge and 225 ns after 80 fC at typical, and a continuous-time discriminator compares the pulse with a threshold and drives the hit bit. A 6-bit current DAC moves the shaper baseline so that every channel of a chip fires at the same charge after production trim. Every block is a hand-written SPICE subcircuit in `cells/`. The core, the amplifier cedra_amp and the feedback cell cedra_fb, is drawn by two Magic Tcl scripts in `layout/`, and every row is judged with the core extracted and the other blocks as schematics.
+CEDRA is a SKY130 hard macro for one readout channel of a silicon strip tracker. A charge-sensitive amplifier (CSA) integrates the charge of a strip of up to 2 pF, a first-order CR-RC shaper turns its step into a pulse that peaks about 270 ns after a 1 fC charge and 225 ns after 80 fC at typical, and a continuous-time discriminator compares the pulse with a threshold and drives the hit bit. The gain rises as the strip capacitance falls below 2 pF, since the CSA's loop gain rises with it. A 6-bit current DAC moves the shaper baseline so that every channel of a chip fires at the same charge after production trim. Every block is a hand-written SPICE subcircuit in `cells/`. The core, the amplifier cedra_amp and the feedback cell cedra_fb, is drawn by two Magic Tcl scripts in `layout/`, and every row is judged with the core extracted and the other blocks as schematics.
 
 ```
                Cf (MIM, 206 fF)
@@ -49,7 +49,7 @@ From `signoff run signoff/cedra.toml` on 2026-12-24 on a clean clone (the CI run
 |---|---|---|---|---|---|---|---|
 | Hit errors at 0, 0.5, 2, 10, 80 fC | extracted core | 0 | 0 | 0 | 0 | 0 | 0 |
 | Start-up settling (us) | extracted core | at most 1000 | 320 | 328 | 260 | 200 | 240 |
-| Gain (mV/fC) | extracted core | 2.55 to 3.45 | 2.647 / 2.650 / 2.651 | 3.231 / 3.232 / 3.237 | 2.926 / 2.956 / 2.989 | 3.254 / 3.271 / 3.289 | 2.633 / 2.665 / 2.682 |
+| Gain (mV/fC), least-squares slope over 0.5 to 80 fC, 2 pF at the input | extracted core | 2.55 to 3.45 | 2.647 / 2.650 / 2.651 | 3.231 / 3.232 / 3.237 | 2.926 / 2.956 / 2.989 | 3.254 / 3.271 / 3.289 | 2.633 / 2.665 / 2.682 |
 | INL over 0.5 to 80 fC (% of full scale) | extracted core | at most 2 | 1.45 / 1.47 / 1.46 | 1.57 / 1.60 / 1.57 | 1.30 / 1.08 / 1.09 | 0.41 / 0.47 / 0.50 | 0.39 / 0.43 / 0.46 |
 | ENC with 2 pF (e) | extracted core | at most 600 | 324 / 323 / 326 | 298 / 298 / 319 | 341 / 340 / 340 | 372 / 372 / 372 | 398 / 390 / 391 |
 | Peaking time at 1 fC / 80 fC (ns) | extracted core | 150 to 350 | 277 / 233 | 227 / 177 | 269 / 225 | 269 / 233 | 329 / 293 |
@@ -71,7 +71,7 @@ From `signoff run signoff/cedra.toml` on 2026-12-24 on a clean clone (the CI run
 
 The model rows come from `signoff sim signoff/cedra.toml model` at each corner on 2026-12-24, with the model as it stands. The model bench also prints, with no row and at mid code, the model's CSA output against the transistor CSA's after 50 fC. It is 0.1 to 0.9 % off at 50 ns and 0.3 to 1.2 % high at 250 and 1000 ns over the five corners, against our aim of 0.5 %. Its peaking time at 50 fC is within 2.5 ns of the channel's at every corner (243.1 against 241.6 ns at tt). The five attempts behind the model, the resistors' curves old and new, and the swap runs at tt and ff_rchigh (`make swap-runs`), which put each model element into the transistor channel alone, are in doc/notes.md (Channel model). In the swap runs Ri's charge moves the peak by 1.2 to 1.4 %, over our aim of 0.5 %.
 
-Over 20 mismatch samples at tt, the trimmed offset is at most 0.49 fC against 0.8 fC (0.01 to 2.9 fC before trim), the return 3 us after 80 fC is at most 0.45 % against 1 %, the smallest DAC step is 0.61 LSB, and the gain spread is 0.57 %, inside the 1 % stretch row. The worst ENC is 398 e, and the 300 e stretch row is met only at ss_rclow and codes 0 and 32. Our own row repeat_80fc is missed at ss_rclow, and the trim path still makes 13 to 24 % of the output noise power against our own 10 %. The run ends in SIGNOFF OPEN, and signoff/pending lists every open item with its reason. The three planted faults are caught: trim bits 1 and 2 swapped by dac_monotonic, the shaper's source bias grounded by startup, and Ci's units pasted twice by model_gain, which reads Ci from the netlist. `make dcop` gives every device margin at the five corners, two more crossings and the three codes (doc/operating_point.md), on the schematic.
+Over 20 mismatch samples at tt, the trimmed offset is at most 0.49 fC against 0.8 fC (0.01 to 2.9 fC before trim), the return 3 us after 80 fC is at most 0.45 % against 1 %, the smallest DAC step is 0.61 LSB, and the spread of the 80 fC peak is 0.57 %, inside the 1 % stretch row. The worst ENC is 398 e, and the 300 e stretch row is met only at ss_rclow and codes 0 and 32. Our own row repeat_80fc is missed at ss_rclow, and the trim path still makes 13 to 24 % of the output noise power against our own 10 %. The run ends in SIGNOFF OPEN, and signoff/pending lists every open item with its reason. The three planted faults are caught: trim bits 1 and 2 swapped by dac_monotonic, the shaper's source bias grounded by startup, and Ci's units pasted twice by model_gain, which reads Ci from the netlist. `make dcop` gives every device margin at the five corners, two more crossings and the three codes (doc/operating_point.md), on the schematic.
 
 `signoff run signoff/cedra_core.toml` in the same run passes DRC, LVS and extraction of both drawn cells (cedra_amp 1330 um2 with 217.7 fF of wiring, cedra_fb 2124 um2 with 123.8 fF), and its planted fault, the contact between Mf's gate and the gate line left out, is caught by lvs. Its one row, the CSA phase margin with 2 pF at the input, reads 96.0 to 102.7 degrees over the five corners, and it stays open in signoff/pending because signoff counts the undrawn blocks of its bench as schematics.
 

@@ -16,6 +16,8 @@ CEDRA is one readout channel for a silicon strip of up to 2 pF. Positive charge 
 | idac | bias | 0.1 uA into the pin | Trim DAC reference, copied to an LSB of 61 nA into LIFT, 1.5 mV at SH (dac_block bench at tt) |
 | vdd, vss | supply | 1.62 to 1.98 V | |
 
+The gain rises as the strip capacitance falls below 2 pF, since the CSA's loop gain rises with it.
+
 ## Blocks
 
 | Cell | Contents |
@@ -33,7 +35,7 @@ At tt, 1.8 V and 27 C and trim code 32, from `signoff run signoff/cedra.toml` of
 
 | Figure | Value |
 |---|---|
-| Charge gain | 2.94 mV/fC (2.91 at code 0, 2.97 at code 63) |
+| Charge gain, least-squares slope over 0.5 to 80 fC, 2 pF at the input | 2.94 mV/fC (2.91 at code 0, 2.97 at code 63) |
 | Peaking time | 245 ns |
 | INL over 0.5 to 80 fC | 1.11 % |
 | ENC with 2 pF, 100 Hz to 1 GHz | 334 e (392 e at ff_rchigh, the worst corner) |
@@ -53,7 +55,7 @@ The ENC integrates the output noise from 100 Hz, since noise injected at the sha
 - The trim path makes 13 to 23 % of the output noise power, against our own aim of 10 %. The ENC is still within our 450 e aim at every corner and code (doc/noise.md).
 - Two 80 fC charges 5 us apart overload the CSA at ss_rclow, where the second peak is 88 % of the first.
 - The discriminator's block bench sets its common mode from the supply alone, while the baseline runs from 0.66 V (ss, code 0) to 1.13 V (ff, code 63). The channel benches test it at the real baseline.
-- The Verilog-A model is not built yet. Only the core is drawn, and the shaper network, DAC, discriminator and bias are simulated as schematics.
+- Only the core is drawn, and the shaper network, DAC, discriminator and bias are simulated as schematics.
 
 ## Layout of the core
 
